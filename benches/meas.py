@@ -1,0 +1,460 @@
+# ---------------------------------------------------------------------------
+# meas.py  measurements for the mixer benches
+# ---------------------------------------------------------------------------
+"""Figures from ngspice wrdata files, for the benches' post scripts.
+
+    meas.py gain  FILE --if-col C --rf-col C --f-if F --f-rf F --t0 T --periods-if N --name NAME
+    meas.py dclin FILE [FILE ...] --x-col C --y-col C --name NAME [--gain-name NAME]
+    meas.py wake  FILE --col C --t-start T --tol V --avg T --final-window T [--t-end T]
+                  --name NAME
+    meas.py tmgain GAIN_FILE DC_FILE --if-col C --rf-col C --x-col C --y-col C
+                  --f-if F --f-rf F --t0 T --periods-if N --name NAME
+    meas.py function FILE [--log LOG] --count-name NAME --if-col C --rf-col C --cm-col C
+                  --f-if F --f-rf F --t0 T --periods-if N --min-gain-db G
+                  --t-start T --tol V --avg T --final-window T --t-end T --max-wake-ns NS
+                  --name NAME
+    meas.py vce   FILE [FILE ...] --name NAME
+    meas.py mean  FILE --col C --t0 T --t1 T [--scale K] --name NAME
+
+Files are written after `set wr_singlescale` and `set wr_vecnames`; a relative FILE
+is read from the run's folder $SIGNOFF_DIR. Figures go to stdout as `name = number`.
+When a figure cannot be measured nothing is printed there: the reason goes to stderr
+and the exit code is 1.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+GRID_PER_PERIOD = 64      # resample grid, highest tone (at least 16)
+DATA_PER_PERIOD = 20      # coarsest data step in a tone window: linear resampling reads
+                          # (pi/20)^2/3 = 0.8 % (0.07 dB) low there
+WHOLE_TOL = 1e-6          # periods
+
+
+class MeasError(Exception):
+    """A figure that cannot be measured."""
+
+
+# ---- reading wrdata files -------------------------------------------------
+_NUM = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+_ROW = re.compile(rf"\s*{_NUM}(?:\s+{_NUM})*\s*")
+_NONFINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
+
+
+def data_path(name):
+    """A relative FILE lives in the run's folder."""
+    base = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(base, name) if base and not os.path.isabs(name) else name
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file as {name: array}, in file order."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasError(f"{path}: cannot read ({e.strerror})")
+    lines = [(n, s) for n, s in enumerate(text.splitlines(), 1) if s.strip()]
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    names = lines[0][1].split()
+    if _ROW.fullmatch(lines[0][1]):
+        raise MeasError(f"{path}: no header line of column names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasError(f"{path}: repeated column name in header")
+    rows = [parse_row(path, n, s, len(names)) for n, s in lines[1:]]
+    if len(rows) < 2:
+        raise MeasError(f"{path}: {len(rows)} data rows, need at least 2")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: a value overflows to inf")
+    return dict(zip(names, data.T))
+
+
+def parse_row(path, n, line, width):
+    """One data row: exactly `width` finite numbers."""
+    fields = line.split()
+    if len(fields) != width:
+        raise MeasError(f"{path}:{n}: {len(fields)} fields, header has {width}")
+    if not _ROW.fullmatch(line):
+        bad = next(x for x in fields if not re.fullmatch(_NUM, x))
+        what = "non-finite" if _NONFINITE.fullmatch(bad) else "garbled"
+        raise MeasError(f"{path}:{n}: {what} value '{bad}'")
+    return [float(x) for x in fields]
+
+
+def column(table, name, path):
+    if name not in table:
+        raise MeasError(f"{path}: no column '{name}' (has {' '.join(table)})")
+    return table[name]
+
+
+def time_axis(table, path):
+    """First column as a time axis: non-decreasing, with a span."""
+    t = next(iter(table.values()))
+    if np.any(np.diff(t) < 0):
+        k = int(np.argmax(np.diff(t) < 0)) + 1
+        raise MeasError(f"{path}: time decreases at data row {k + 1}")
+    if t[-1] <= t[0]:
+        raise MeasError(f"{path}: time has no span")
+    return t
+
+
+# ---- windows and integrals --------------------------------------------------
+def check_window(t, t0, t1, what):
+    """[t0, t1] must be non-empty and inside the data."""
+    eps = 1e-9 * (t[-1] - t[0])
+    if not (t1 > t0 and t0 >= t[0] - eps and t1 <= t[-1] + eps):
+        raise MeasError(f"{what} window [{t0:.6g}, {t1:.6g}] s outside the data "
+                        f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+
+
+def cumtrapz(t, y):
+    """Running trapezoid integral of y from t[0], at the data points."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+
+def integral_at(t, y, big_i, tau):
+    """Integral from t[0] to tau of the piecewise-linear y (trapezoid, exact)."""
+    k = np.clip(np.searchsorted(t, tau, side="right") - 1, 0, len(t) - 2)
+    h = t[k + 1] - t[k]
+    s = tau - t[k]
+    slope = np.divide(y[k + 1] - y[k], h, out=np.zeros_like(h, dtype=float), where=h > 0)
+    return big_i[k] + y[k] * s + slope * s * s / 2
+
+
+def mean(t, y, t0, t1):
+    """Trapezoid mean of y over [t0, t1]."""
+    check_window(t, t0, t1, "mean")
+    big_i = cumtrapz(t, y)
+    return float((integral_at(t, y, big_i, t1) - integral_at(t, y, big_i, t0)) / (t1 - t0))
+
+
+# ---- tone: single-bin DFT on a uniform grid ---------------------------------
+def whole_periods(f, t0, t1):
+    """Number of periods of f in [t0, t1]; must be a whole number."""
+    c = f * (t1 - t0)
+    if c < 1 - WHOLE_TOL or abs(c - round(c)) > WHOLE_TOL:
+        raise MeasError(f"window of {t1 - t0:.6g} s holds {c:.9g} periods of "
+                        f"{f:.6g} Hz, not a whole number")
+    return round(c)
+
+
+def check_density(t, t0, t1, f):
+    """The data must resolve f: no step above 1/(DATA_PER_PERIOD f) in the window."""
+    k0 = max(int(np.searchsorted(t, t0, side="right")) - 1, 0)
+    k1 = min(int(np.searchsorted(t, t1, side="left")), len(t) - 1)
+    step = float(np.max(np.diff(t[k0:k1 + 1])))
+    if step * f * DATA_PER_PERIOD > 1:
+        raise MeasError(f"too few points: a {step:.3g} s step in the window, "
+                        f"need <= {1 / (DATA_PER_PERIOD * f):.3g} s for {f:.6g} Hz")
+
+
+def tone(t, y, f, t0, t1, n):
+    """Peak amplitude at f over [t0, t1] (whole periods), from n uniform samples."""
+    tg = t0 + (t1 - t0) * np.arange(n) / n
+    yg = np.interp(tg, t, y)
+    ph = 2 * np.pi * f * tg
+    return float(2 / n * np.hypot(yg @ np.cos(ph), yg @ np.sin(ph)))
+
+
+def tones(t, ys, freqs, t0, t1):
+    """Amplitudes of ys[i] at freqs[i], all over the same window of whole periods."""
+    check_window(t, t0, t1, "tone")
+    cycles = max(whole_periods(f, t0, t1) for f in freqs)
+    check_density(t, t0, t1, max(freqs))
+    inside = int(np.count_nonzero((t >= t0) & (t <= t1)))
+    n = max(GRID_PER_PERIOD * cycles, inside)
+    return [tone(t, y, f, t0, t1, n) for y, f in zip(ys, freqs)]
+
+
+def gain_db(t, v_if, v_rf, f_if, f_rf, t0, periods_if):
+    """Conversion gain 20 log10(A_if / A_rf) over [t0, t0 + periods_if / f_if]."""
+    t1 = t0 + periods_if / f_if
+    a_if, a_rf = tones(t, [v_if, v_rf], [f_if, f_rf], t0, t1)
+    if a_rf <= 0:
+        raise MeasError("zero RF amplitude: no reference for the gain")
+    if a_if <= 0:
+        raise MeasError("zero IF amplitude: the gain is -inf dB")
+    return 20 * math.log10(a_if / a_rf), a_if, a_rf
+
+
+# ---- linfit: least-squares line and its worst deviation ---------------------
+def linfit(x, y):
+    """y = a + b x by least squares; worst |y - (a + b x)| in % of |a + b max|x||."""
+    if len(x) < 3:
+        raise MeasError(f"too few points: {len(x)} for a line, need at least 3")
+    dx = x - x.mean()
+    sxx = dx @ dx
+    if sxx == 0:
+        raise MeasError("the sweep does not vary x")
+    b = float(dx @ (y - y.mean()) / sxx)
+    a = float(y.mean() - b * x.mean())
+    if abs(b) * np.max(np.abs(x)) <= 1e-9 * np.max(np.abs(y)):
+        raise MeasError("flat sweep: the output does not follow the input")
+    fs = abs(a + b * np.max(np.abs(x)))          # fitted output at +max|x|
+    if fs <= 1e-9 * np.max(np.abs(y)):
+        raise MeasError("zero full scale: the fitted output at +max|x| is 0")
+    dev = float(np.max(np.abs(y - (a + b * x))))
+    return a, b, 100 * dev / fs
+
+
+# ---- settle: moving average, then the last exit from the band ---------------
+def settle(t, y, t_start, tol, t_avg, w_final):
+    """Time after t_start until the t_avg moving average stays within tol of the final mean."""
+    if not (tol > 0 and t_avg > 0 and w_final > 0):
+        raise MeasError("tolerance, averaging time and final window must be > 0")
+    t_end = t[-1]
+    check_window(t, t_start - t_avg, t_end, "settling (from t_start - avg)")
+    check_window(t, t_end - w_final, t_end, "final-value")
+    if t_start > t_end - w_final:
+        raise MeasError(f"t_start {t_start:.6g} s lies inside the final window")
+    if np.count_nonzero(t >= t_end - w_final) < 2:
+        raise MeasError("too few points in the final window")
+    big_i = cumtrapz(t, y)
+
+    def avg(a, b):
+        return (integral_at(t, y, big_i, b) - integral_at(t, y, big_i, a)) / (b - a)
+
+    final = avg(t_end - w_final, t_end)
+    te = np.concatenate(([t_start], t[t > t_start]))
+    err = np.abs(avg(te - t_avg, te) - final) - tol
+    out = np.flatnonzero(err > 0)
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k == len(te) - 1:
+        raise MeasError(f"never settles: still {err[k] + tol:.3g} V off the final "
+                        f"value {final:.6g} V at the end")
+    t_exit = te[k] + (te[k + 1] - te[k]) * err[k] / (err[k] - err[k + 1])
+    return float(t_exit - t_start)
+
+
+# ---- peak: largest magnitude over columns -----------------------------------
+def peak(columns):
+    """Largest |value| over all columns and points, and the index of its column."""
+    if not columns:
+        raise MeasError("no columns to search")
+    mags = [float(np.max(np.abs(v))) for v in columns]
+    k = int(np.argmax(mags))
+    return mags[k], k
+
+
+# ---- command line -----------------------------------------------------------
+def load(name):
+    path = data_path(name)
+    return path, read_wrdata(path)
+
+
+def cmd_gain(o):
+    path, tab = load(o.file)
+    t = time_axis(tab, path)
+    g, a_if, a_rf = gain_db(t, column(tab, o.if_col, path), column(tab, o.rf_col, path),
+                            o.f_if, o.f_rf, o.t0, o.periods_if)
+    return [(o.name, g), (o.name + "_if_mv", 1e3 * a_if), (o.name + "_rf_mv", 1e3 * a_rf)]
+
+
+def cmd_dclin(o):
+    fits = []
+    for name in o.files:
+        path, tab = load(name)
+        fits.append(linfit(column(tab, o.x_col, path), column(tab, o.y_col, path)))
+    out = [(o.name, max(dev for _, _, dev in fits))]
+    out += [(f"{o.name}_{k}", dev) for k, (_, _, dev) in enumerate(fits)]
+    out += [(f"gain_{k}", b) for k, (_, b, _) in enumerate(fits)]
+    if o.gain_name:
+        out.append((o.gain_name, fits[0][1]))
+    return out
+
+
+def until(t, y, t_end):
+    """The record up to t_end (all of it when t_end is None)."""
+    if t_end is None:
+        return t, y
+    check_window(t, t[0], t_end, "record end")
+    keep = t <= t_end
+    return t[keep], y[keep]
+
+
+def cmd_wake(o):
+    path, tab = load(o.file)
+    t, y = until(time_axis(tab, path), column(tab, o.col, path), o.t_end)
+    ts = settle(t, y, o.t_start, o.tol, o.avg, o.final_window)
+    return [(o.name, 1e9 * ts)]
+
+
+# ---- tmgain: RF gain against the test-mode DC gain less 2/pi ----------------
+SWITCHING_DB = 20 * math.log10(2 / math.pi)      # -3.92 dB
+
+
+def switching_delta(cg_db, g_dc):
+    """RF conversion gain less (20 log10 |G_DC| + 20 log10(2/pi)), dB."""
+    if g_dc == 0:
+        raise MeasError("zero DC gain: no reference for the switching factor")
+    return cg_db - (20 * math.log10(abs(g_dc)) + SWITCHING_DB)
+
+
+def cmd_tmgain(o):
+    path, tab = load(o.gain_file)
+    t = time_axis(tab, path)
+    cg, _, _ = gain_db(t, column(tab, o.if_col, path), column(tab, o.rf_col, path),
+                       o.f_if, o.f_rf, o.t0, o.periods_if)
+    path, tab = load(o.dc_file)
+    _, g_dc, _ = linfit(column(tab, o.x_col, path), column(tab, o.y_col, path))
+    return [(o.name, switching_delta(cg, g_dc)), ("cg_db", cg), ("g_dc", g_dc)]
+
+
+# ---- function: the whole-circuit checks -------------------------------------
+def logged_count(path, name):
+    """The integer `name = N` that the deck printed into its log, exactly once."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasError(f"{path}: cannot read ({e.strerror})")
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text,
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise MeasError(f"{path}: {name} printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasError(f"{path}: {name} = {found[0]} is not a count")
+    if not math.isfinite(value) or value < 0 or value != int(value):
+        raise MeasError(f"{path}: {name} = {found[0]} is not a count")
+    return int(value)
+
+
+def cmd_function(o):
+    path, tab = load(o.file)
+    t = time_axis(tab, path)
+    cg, _, _ = gain_db(t, column(tab, o.if_col, path), column(tab, o.rf_col, path),
+                       o.f_if, o.f_rf, o.t0, o.periods_if)
+    tw, cm = until(t, column(tab, o.cm_col, path), o.t_end)
+    t_wake = 1e9 * settle(tw, cm, o.t_start, o.tol, o.avg, o.final_window)
+    logged = logged_count(data_path(o.log), o.count_name)
+    errors = logged + int(cg < o.min_gain_db) + int(t_wake > o.max_wake_ns)
+    return [(o.name, errors), ("cg_db", cg), ("t_wake_ns", t_wake), (o.count_name, logged)]
+
+
+def cmd_vce(o):
+    cols = []                                    # (file, column name, values)
+    for name in o.files:
+        path, tab = load(name)
+        cols += [(path, c, v) for c, v in list(tab.items())[1:]]
+    vmax, k = peak([v for _, _, v in cols])
+    path, c, v = cols[k]
+    i = int(np.argmax(np.abs(v)))
+    print(f"{o.name}: |{c}| = {vmax:.4g} V (value {v[i]:.4g} V at point {i}), "
+          f"column {k + 1} of {path}", file=sys.stderr)
+    return [(o.name, vmax), (o.name + "_at", k + 1)]
+
+
+def cmd_mean(o):
+    path, tab = load(o.file)
+    t = time_axis(tab, path)
+    return [(o.name, o.scale * mean(t, column(tab, o.col, path), o.t0, o.t1))]
+
+
+def finite(s):
+    v = float(s)
+    if not math.isfinite(v):
+        raise argparse.ArgumentTypeError(f"not a finite number: {s}")
+    return v
+
+
+def figure_name(s):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", s):
+        raise argparse.ArgumentTypeError(f"not a figure name: {s}")
+    return s
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="meas.py", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    g = sub.add_parser("gain", help="conversion gain from two tones, dB")
+    g.add_argument("file")
+    g.add_argument("--if-col", required=True)
+    g.add_argument("--rf-col", required=True)
+    g.add_argument("--f-if", type=finite, required=True)
+    g.add_argument("--f-rf", type=finite, required=True)
+    g.add_argument("--t0", type=finite, required=True)
+    g.add_argument("--periods-if", type=finite, required=True)
+    g.set_defaults(run=cmd_gain)
+
+    d = sub.add_parser("dclin", help="DC linearity: worst deviation from the LS line, %% FS")
+    d.add_argument("files", nargs="+")
+    d.add_argument("--x-col", required=True)
+    d.add_argument("--y-col", required=True)
+    d.add_argument("--gain-name", type=figure_name)
+    d.set_defaults(run=cmd_dclin)
+
+    w = sub.add_parser("wake", help="settling time of a moving average, ns")
+    w.add_argument("file")
+    w.add_argument("--col", required=True)
+    w.add_argument("--t-start", type=finite, required=True)
+    w.add_argument("--tol", type=finite, required=True)
+    w.add_argument("--avg", type=finite, required=True)
+    w.add_argument("--final-window", type=finite, required=True)
+    w.add_argument("--t-end", type=finite)
+    w.set_defaults(run=cmd_wake)
+
+    s = sub.add_parser("tmgain", help="RF gain less (DC gain - 3.92 dB), dB")
+    s.add_argument("gain_file")
+    s.add_argument("dc_file")
+    for a in ("--if-col", "--rf-col", "--x-col", "--y-col"):
+        s.add_argument(a, required=True)
+    for a in ("--f-if", "--f-rf", "--t0", "--periods-if"):
+        s.add_argument(a, type=finite, required=True)
+    s.set_defaults(run=cmd_tmgain)
+
+    f = sub.add_parser("function", help="failed checks of the whole-circuit run")
+    f.add_argument("file")
+    f.add_argument("--log", default="run.log")
+    f.add_argument("--count-name", type=figure_name, required=True)
+    for a in ("--if-col", "--rf-col", "--cm-col"):
+        f.add_argument(a, required=True)
+    for a in ("--f-if", "--f-rf", "--t0", "--periods-if", "--min-gain-db",
+              "--t-start", "--tol", "--avg", "--final-window", "--t-end", "--max-wake-ns"):
+        f.add_argument(a, type=finite, required=True)
+    f.set_defaults(run=cmd_function)
+
+    v = sub.add_parser("vce", help="largest |v| over every column but the first")
+    v.add_argument("files", nargs="+")
+    v.set_defaults(run=cmd_vce)
+
+    m = sub.add_parser("mean", help="trapezoid mean of a column over [t0, t1]")
+    m.add_argument("file")
+    m.add_argument("--col", required=True)
+    m.add_argument("--t0", type=finite, required=True)
+    m.add_argument("--t1", type=finite, required=True)
+    m.add_argument("--scale", type=finite, default=1.0)
+    m.set_defaults(run=cmd_mean)
+
+    for each in (g, d, w, v, m, s, f):
+        each.add_argument("--name", type=figure_name, required=True)
+    return p
+
+
+def main(argv=None):
+    o = parser().parse_args(argv)
+    try:
+        figures = o.run(o)
+        bad = [n for n, x in figures if not math.isfinite(x)]
+        if bad:
+            raise MeasError(f"non-finite result for {', '.join(bad)}")
+    except MeasError as e:
+        print(f"meas.py {o.cmd}: {e}", file=sys.stderr)
+        return 1
+    for n, x in figures:
+        print(f"{n} = {x:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

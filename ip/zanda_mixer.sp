@@ -1,0 +1,29 @@
+*-------------------------------------------------------------------------------
+* zanda_mixer.sp  top level of the mixer, wires only
+*-------------------------------------------------------------------------------
+.subckt zanda_mixer vcc vdd12 vss rfp rfn rfcm lop lon ifp ifn iref en tm pol strobe
++ trim4 trim3 trim2 trim1 trim0 thhp thhn thlp thln above below
+
+* control levels, 1.2 V to vcc
+XLen  en     enh     vcc vdd12 vss zm_lvlup
+XLtm  tm     tmh     vcc vdd12 vss zm_lvlup
+XLpol pol    polh    vcc vdd12 vss zm_lvlup
+XLstb strobe strobeh vcc vdd12 vss zm_lvlup
+XLt4  trim4  trimh4  vcc vdd12 vss zm_lvlup
+XLt3  trim3  trimh3  vcc vdd12 vss zm_lvlup
+XLt2  trim2  trimh2  vcc vdd12 vss zm_lvlup
+XLt1  trim1  trimh1  vcc vdd12 vss zm_lvlup
+XLt0  trim0  trimh0  vcc vdd12 vss zm_lvlup
+
+* bias; the follower sinks sit on ifp/ifn and the replica sink on rfcm
+Xbias iref enh tmh tail emid t1 t2 ifp ifn tcmp rfcm itrim vcasq vbp vcc vss zm_bias
+
+* signal path
+Xconv rfp rfn rfcm xp xn emid itrim enh trimh4 trimh3 trimh2 trimh1 trimh0 vcc vss zm_conv
+Xquad xp xn loqp loqn tail ifnp ifnn vcasq vbp vcc vss zm_quad
+Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
+Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
+
+* test-mode window comparator
+Xcmp  ifp ifn thhp thhn thlp thln polh strobeh tmh tcmp above below vcc vdd12 vss zm_wcomp
+.ends zanda_mixer

@@ -1,0 +1,73 @@
+*-------------------------------------------------------------------------------
+* zm_bias.sp  rsil-referenced bias, gate lines and power-down
+*-------------------------------------------------------------------------------
+* Every output current is iref*R_rppd/R_rsil times a ratio, so a drop across
+* rsil carried by it is flat. Sinks are 10u/0.5u units of 62.5 uA at tt.
+.subckt zm_bias iref enh tmh tail emid t1 t2 tbp tbn tcmp trep itrim vcasq vbp
++ vcc vss
+
+* control complements
+XMIe  enb  enh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
+XMIen enb  enh  vss  vss  sg13_hv_nmos w=1u   l=0.45u
+XMIt  tmb  tmh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
+XMItn tmb  tmh  vss  vss  sg13_hv_nmos w=1u   l=0.45u
+
+* V/R branch: 0.5 V across rppd sets the gate, 0.5 V across rsil copies it
+* wide devices keep VGS near threshold, so the VGS error stays small
+XM1   iref iref sref vss  sg13_hv_nmos w=40u  l=1u  ng=4
+XR1   sref vss  vss       rppd w=1u l=18.9u
+XM2   d2   iref s2   vss  sg13_hv_nmos w=80u  l=1u  ng=8
+* iref keeps flowing in power-down, so M2's branch is opened here
+XM2s  npg  enh  d2   vss  sg13_hv_nmos w=20u  l=0.45u ng=2
+XR2   s2   vss  vss       rsil w=0.5u l=192u
+Cw1   iref vss  20f
+Cw2   s2   vss  10f
+
+* PMOS mirror: 200 uA in, 0.5 mA to the NMOS gate line
+XMP1  npg  npg  vcc  vcc  sg13_hv_pmos w=40u  l=0.5u ng=4
+XMP2  ng   npg  vcc  vcc  sg13_hv_pmos w=100u l=0.5u ng=10
+XMPs  npg  enh  vcc  vcc  sg13_hv_pmos w=4u   l=0.45u
+Cw3   npg  vss  30f
+
+* NMOS gate line: 8 units carry 0.5 mA, so the line (about 200 units) slews in ~10 ns
+XMD   ng   ng   vss  vss  sg13_hv_nmos w=80u  l=0.5u ng=8
+XMNs  ng   enb  vss  vss  sg13_hv_nmos w=10u  l=0.45u
+Cw4   ng   vss  200f
+
+* tail sinks (units of 62.5 uA); single devices where headroom binds (tail, emid)
+XMtail tail ng  vss  vss  sg13_hv_nmos w=640u l=0.5u ng=64
+XMemid emid ng  vss  vss  sg13_hv_nmos w=320u l=0.5u ng=32
+XMt1   t1   ng  vss  vss  sg13_hv_nmos w=160u l=0.5u ng=16
+XMt2   t2   ng  vss  vss  sg13_hv_nmos w=320u l=0.5u ng=32
+* follower sinks: their drains sit near vcc in power-down, so a series switch
+* stops the 7 uA a side that an off 160u device leaks at 85 C
+XMtbp  tbp  ng  sbp  vss  sg13_hv_nmos w=160u l=0.5u ng=16
+XMtbn  tbn  ng  sbn  vss  sg13_hv_nmos w=160u l=0.5u ng=16
+XMsbp  sbp  enh vss  vss  sg13_hv_nmos w=80u  l=0.45u ng=8
+XMsbn  sbn  enh vss  vss  sg13_hv_nmos w=80u  l=0.45u ng=8
+XMtrep trep ng  vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4
+
+* comparator sink, gate passed only in test mode
+XMgc1  gcmp tmh ng   vss  sg13_hv_nmos w=4u   l=0.45u
+XMgc2  gcmp tmb vss  vss  sg13_hv_nmos w=2u   l=0.45u
+XMtcmp tcmp gcmp vss vss  sg13_hv_nmos w=50u  l=0.5u ng=5
+Cw5   gcmp vss  10f
+
+* bleed gate: 62.5 uA into four PMOS units; the bleed devices are 32 units (Vov ~0.2 V)
+XMvb1  vbp  ng   vss vss  sg13_hv_nmos w=10u  l=0.5u
+XMvb2  vbp  vbp  vcc vcc  sg13_hv_pmos w=40u  l=0.5u ng=4
+XMvbs  vbp  enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
+Cw6   vbp  vss  20f
+
+* cascode gate: flat drop of 0.25 mA across rsil
+XMch   hc   enb  vcc vcc  sg13_hv_pmos w=40u  l=0.45u ng=4
+XRc    hc   vcasq vss     rsil w=0.5u l=148u
+XMcs   vcasq ng  vss vss  sg13_hv_nmos w=40u  l=0.5u ng=4
+XMcd   vcasq enb vss vss  sg13_hv_nmos w=10u  l=0.45u
+Cw7   vcasq vss  20f
+
+* trim reference: a direct copy of iref (10 uA), not rsil-referenced
+XM3    it3  iref st3 vss  sg13_hv_nmos w=4u   l=1u
+XR3    st3  vss  vss      rppd w=1u l=189u
+XM3s   itrim enh it3 vss  sg13_hv_nmos w=2u   l=0.45u
+.ends zm_bias

@@ -1,0 +1,86 @@
+# Zanda-mixer
+
+Zanda-mixer is a linearized Gilbert-cell downconversion mixer on the npn13G2 HBT of IHP
+SG13G2, for a duty-cycled 2.4 GHz receiver: 2.45 GHz RF in, 2.44 GHz LO, 10 MHz IF out,
+on a 3.0 to 3.6 V supply from -40 to 85 C. A degenerated npn13G2 pair turns the DC-coupled
+RF voltage into the currents Idc(1 +- u), u = VRF/(Idc RY); two diode-connected npn13G2
+hung from a flat drop below vcc turn them into 2VT atanh(u), which drives the lower pair of
+the quad, so the IF current u Itail is linear in VRF (tanh^-1 predistortion, after the
+lecture "BJT and MOS Analog Multiplier", sections "tanh^-1 circuit" and "Complete Gilbert
+Multiplier"). A DC test mode holds the LO static at either polarity, so that a production
+tester screens the gain with DC on the RF pins and an on-chip window comparator.
+
+This revision is the whole circuit as first-cut transistors, made to work at the typical
+corner. Corners, mismatch and trim, the drawn core, the real-number model and the test-mode
+sequencer come next; what is not met or not built yet is listed in signoff/pending.
+
+## 1. Block diagram
+
+    rfp,rfn --> zm_conv --xp,xn--> zm_quad --ifnp,ifnn--> zm_ifbuf --> ifp,ifn --> 2k || 2p
+      |        converter, split RY,   lower pair, quad, HV           |
+      |        diodes from vls, trim  cascodes, rsil RL, bleed       +--> zm_wcomp --> above, below
+    rfcm <--+                 ^                                          window, strobe, pol
+                 lop,lon --> zm_lolim --loqp,loqn
+    iref, en --> zm_bias --> tail currents (iref R_rppd / R_rsil), gate lines, power-down
+    en, tm, pol, strobe, trim4..trim0 (1.2 V) --> zm_lvlup (x9) --> vcc-level controls
+
+| file | block |
+|---|---|
+| ip/zm_conv.sp | converter pair, split RY, tanh^-1 diodes, rfcm replica, 5-bit trim DAC |
+| ip/zm_quad.sp | lower pair, switching quad, HV cascodes, rsil loads, bleed |
+| ip/zm_lolim.sp | two-stage CML LO limiter with test-mode steering |
+| ip/zm_bias.sp | rsil-referenced bias, gate lines, power-down switches |
+| ip/zm_ifbuf.sp | emitter-follower IF buffer |
+| ip/zm_wcomp.sp | clocked window comparator for test mode |
+| ip/zm_lvlup.sp | 1.2 V to vcc level shifter |
+| ip/zanda_mixer.sp | top level, wires only |
+
+## 2. Pins
+
+The top subcircuit's pins are given in the following table.
+
+| pin | level and use |
+|---|---|
+| vcc, vdd12, vss | 3.0-3.6 V supply; 1.08-1.32 V logic supply; ground |
+| rfp, rfn | RF in, DC-coupled, biased from rfcm through 2.6 kohm rppd each |
+| rfcm | the RF common mode (xp + 0.25 V), for a DC-coupled driver and the tester |
+| lop, lon | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
+| ifp, ifn | IF out into 2 kohm in parallel with 2 pF across the pair |
+| iref | 100 uA pushed in; it flows in power-down too |
+| en, tm, pol, strobe, trim4..trim0 | 1.2 V logic: en = 0 power-down, tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code |
+| thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
+| above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
+
+## 3. Results
+
+Each figure below comes from the named bench at the named corner on the schematic view
+(estimated wire loads, kit models from signoff), run by `signoff sim` or `signoff run` on
+signoff/zanda_mixer.toml. The limits are the specification's.
+
+RESULTS_TABLE
+
+## 4. Use
+
+The project needs the machine's sign-off command `signoff`, ngspice 45 with the IHP
+SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with numpy and pytest. `signoff` is the
+project's sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the list signoff/pending.
+
+    make sim     # the function and gain benches at typical, with their figures
+    make test    # the measurement tests, then signoff run on each configuration in signoff/
+    make blocks  # the block benches of the limiter, level shifter and comparator (CORNER=tt)
+
+.ci/run installs what it uses, runs `make test` and prints signoff/pending.
+CI_TIME
+
+## 5. Files
+
+| path | contents |
+|---|---|
+| ip/ | one hand-written SPICE subcircuit a block |
+| benches/ | plain ngspice decks of the rows, block benches, meas.py (the measurements the decks hand over) |
+| benches/function_stim.py | writes benches/function_stim.inc, the test-mode schedule of the function bench |
+| signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
+| tests/ | pytest tests of meas.py; tests/faults/ holds the planted faults |
+| docs/ | review table, design notes |
+| doc/design_review.rst | the plan's review cases and where each is covered |
