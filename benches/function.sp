@@ -7,7 +7,8 @@
 *  R0-R11 both verdicts read 1 (outside) 3 ns before each strobe rises
 *  C0-C11 the verdicts 7 ns after each strobe: a right window (+-10% around the
 *         expected output) passes (above = below = 0); a window set 20% off fails
-*         (above or below is 1). The schedule is in function_stim.inc.
+*         (above or below is 1). Each RF level (+-200 mV and +50 mV at each pol) is
+*         strobed against both; the schedule is in function_stim.inc.
 * The controls are driven as a tester would, through 0.2 ns edges: en rises at 10 ns,
 * the LO and the -30 dBm tone fade out over 260-265 ns, tm rises at 270 ns.
 .include $ROOT/benches/pins.inc
@@ -43,7 +44,7 @@ Rth4  thlr  thln 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12)
-tran 1n 660n 0 20p uic
+tran 1n 750n 0 20p uic
 
 * mixing data for the post script
 let vif = v(ifp) - v(ifn)
@@ -55,23 +56,23 @@ wrdata function.dat vif vrf cm
 
 * verdicts: logic 1 above half of vdd12; nothing is printed unless the run ended
 let tend = time[length(time)-1]
-if tend ge 659.99e-9
+if tend ge 749.99e-9
   let half = v(vdd12)[length(time)-1]/2
-  let offwin = vector(12) - 2*floor(vector(12)/2)
   let tm_errors = 0
   let k = 0
   while k < 12
-    let tset = 300e-9 + 30e-9*k
-    let tr = tset + 17e-9
-    let tc = tset + 27e-9
+    let level = floor(k/2)
+    let second = k - 2*level
+    let ts = 300e-9 + 75e-9*level + 45e-9 + 20e-9*second
+    let tr = ts - 3e-9
+    let tc = ts + 7e-9
     meas tran ar find v(above) at=$&tr
     meas tran br find v(below) at=$&tr
     meas tran ac find v(above) at=$&tc
     meas tran bc find v(below) at=$&tc
     let reset_ok = (ar gt half) and (br gt half)
     let inside = (ac lt half) and (bc lt half)
-    let want_inside = 1 - offwin[k]
-    let check_ok = (inside eq want_inside)
+    let check_ok = (inside eq (1 - second))
     let tm_errors = tm_errors + (1 - reset_ok) + (1 - check_ok)
     let k = k + 1
   end

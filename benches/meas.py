@@ -5,10 +5,12 @@
 
     meas.py gain  FILE --if-col C --rf-col C --f-if F --f-rf F --t0 T --periods-if N --name NAME
     meas.py dclin FILE [FILE ...] --x-col C --y-col C --name NAME [--gain-name NAME]
+                  [--windows T0:T1 ... | --stairs T0:DT:N ...]   (one transient FILE:
+                  a sweep a time window, or a staircase read at T0 + k DT)
     meas.py wake  FILE --col C --t-start T --tol V --avg T --final-window T [--t-end T]
                   --name NAME
     meas.py tmgain GAIN_FILE DC_FILE --if-col C --rf-col C --x-col C --y-col C
-                  --f-if F --f-rf F --t0 T --periods-if N --name NAME
+                  --f-if F --f-rf F --t0 T --periods-if N [--dc-window T0:T1] --name NAME
     meas.py function FILE [--log LOG] --count-name NAME --if-col C --rf-col C --cm-col C
                   --f-if F --f-rf F --t0 T --periods-if N --min-gain-db G
                   --t-start T --tol V --avg T --final-window T --t-end T --max-wake-ns NS
@@ -258,11 +260,72 @@ def cmd_gain(o):
     return [(o.name, g), (o.name + "_if_mv", 1e3 * a_if), (o.name + "_rf_mv", 1e3 * a_rf)]
 
 
+def window_pair(text):
+    """A sweep's time window, T0:T1 in seconds."""
+    try:
+        t0, t1 = (float(v) for v in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a window T0:T1: {text}")
+    if not (math.isfinite(t0) and math.isfinite(t1) and t1 > t0):
+        raise argparse.ArgumentTypeError(f"not a window with T1 > T0: {text}")
+    return t0, t1
+
+
+def stair(text):
+    """A staircase sweep's sample times, T0:DT:N (N samples, DT apart, from T0)."""
+    try:
+        t0, dt, n = text.split(":")
+        t0, dt, n = float(t0), float(dt), int(n)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a staircase T0:DT:N: {text}")
+    if not (math.isfinite(t0) and math.isfinite(dt) and dt > 0 and n >= 3):
+        raise argparse.ArgumentTypeError(f"not a staircase with DT > 0 and N >= 3: {text}")
+    return t0 + dt * np.arange(n)
+
+
+def sampled(files, x_col, y_col, stairs):
+    """(x, y) of each staircase sweep of a single transient, read at its sample times."""
+    if len(files) != 1:
+        raise MeasError("staircase sweeps need exactly one transient file")
+    path, tab = load(files[0])
+    t = time_axis(tab, path)
+    x, y = column(tab, x_col, path), column(tab, y_col, path)
+    out = []
+    for times in stairs:
+        check_window(t, times[0], times[-1], "staircase")
+        out.append((np.interp(times, t, x), np.interp(times, t, y)))
+    return out
+
+
+def sweeps(files, x_col, y_col, windows):
+    """(x, y) of each DC sweep: one a file, or one a time window of a single transient."""
+    if not windows:
+        out = []
+        for name in files:
+            path, tab = load(name)
+            out.append((column(tab, x_col, path), column(tab, y_col, path)))
+        return out
+    if len(files) != 1:
+        raise MeasError("time windows need exactly one transient file")
+    path, tab = load(files[0])
+    t = time_axis(tab, path)
+    x, y = column(tab, x_col, path), column(tab, y_col, path)
+    out = []
+    for t0, t1 in windows:
+        check_window(t, t0, t1, "sweep")
+        keep = (t >= t0) & (t <= t1)
+        out.append((x[keep], y[keep]))
+    return out
+
+
 def cmd_dclin(o):
-    fits = []
-    for name in o.files:
-        path, tab = load(name)
-        fits.append(linfit(column(tab, o.x_col, path), column(tab, o.y_col, path)))
+    if o.windows and o.stairs:
+        raise MeasError("give time windows or staircases, not both")
+    if o.stairs:
+        data = sampled(o.files, o.x_col, o.y_col, o.stairs)
+    else:
+        data = sweeps(o.files, o.x_col, o.y_col, o.windows)
+    fits = [linfit(x, y) for x, y in data]
     out = [(o.name, max(dev for _, _, dev in fits))]
     out += [(f"{o.name}_{k}", dev) for k, (_, _, dev) in enumerate(fits)]
     out += [(f"gain_{k}", b) for k, (_, b, _) in enumerate(fits)]
@@ -303,8 +366,8 @@ def cmd_tmgain(o):
     t = time_axis(tab, path)
     cg, _, _ = gain_db(t, column(tab, o.if_col, path), column(tab, o.rf_col, path),
                        o.f_if, o.f_rf, o.t0, o.periods_if)
-    path, tab = load(o.dc_file)
-    _, g_dc, _ = linfit(column(tab, o.x_col, path), column(tab, o.y_col, path))
+    (x, y), = sweeps([o.dc_file], o.x_col, o.y_col, [o.dc_window] if o.dc_window else None)
+    _, g_dc, _ = linfit(x, y)
     return [(o.name, switching_delta(cg, g_dc)), ("cg_db", cg), ("g_dc", g_dc)]
 
 
@@ -392,6 +455,8 @@ def parser():
     d.add_argument("--x-col", required=True)
     d.add_argument("--y-col", required=True)
     d.add_argument("--gain-name", type=figure_name)
+    d.add_argument("--windows", type=window_pair, nargs="+", metavar="T0:T1")
+    d.add_argument("--stairs", type=stair, nargs="+", metavar="T0:DT:N")
     d.set_defaults(run=cmd_dclin)
 
     w = sub.add_parser("wake", help="settling time of a moving average, ns")
@@ -411,6 +476,7 @@ def parser():
         s.add_argument(a, required=True)
     for a in ("--f-if", "--f-rf", "--t0", "--periods-if"):
         s.add_argument(a, type=finite, required=True)
+    s.add_argument("--dc-window", type=window_pair, metavar="T0:T1")
     s.set_defaults(run=cmd_tmgain)
 
     f = sub.add_parser("function", help="failed checks of the whole-circuit run")

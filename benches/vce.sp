@@ -1,23 +1,23 @@
 * vce.sp  largest npn13G2 collector-emitter voltage, active and in power-down
 *
-* Active: the test-mode DC sweep (+-200 mV, each pol) and a transient that wakes at
-* 10 ns with the LO and a -30 dBm tone, enters test mode at 60 ns, flips pol at 80 ns
-* and leaves test mode at 100 ns. Power-down: en falls at 120 ns; a DC-coupled driver
+* Active: a transient that wakes at 10 ns with the LO and a -30 dBm tone, enters test
+* mode at 60 ns and sweeps the tester's DC through +-200 mV at pol 1 (60-80 ns) and pol 0
+* (80-100 ns), then leaves test mode at 100 ns. Power-down: en falls at 120 ns; a DC-coupled driver
 * then holds the RF pins at their active common mode (125-210 ns) and at 0 with the
 * LO pins at 0 as well (210-300 ns). Magnitudes count: a negative VCE is a stress too.
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/lo.inc
 
-* controls: dc values serve the DC sweep, pwl the transient; logic rises with vdd12
-Ven   en     0 dc {vdd12} pwl(0 0 10n 0 10.2n {vdd12} 120n {vdd12} 120.2n 0)
-Vtm   tm     0 dc {vdd12} pwl(0 0 60n 0 60.2n {vdd12} 100n {vdd12} 100.2n 0)
-Vpol  pol    0 dc {vdd12} pwl(0 0 1n {vdd12} 80n {vdd12} 80.2n 0)
+* controls; logic rises with vdd12
+Ven   en     0 pwl(0 0 10n 0 10.2n {vdd12} 120n {vdd12} 120.2n 0)
+Vtm   tm     0 pwl(0 0 60n 0 60.2n {vdd12} 100n {vdd12} 100.2n 0)
+Vpol  pol    0 pwl(0 0 1n {vdd12} 80n {vdd12} 80.2n 0)
 Vstb  strobe 0 0
 .include $ROOT/benches/trim_mid.inc
 .include $ROOT/benches/idle_th.inc
 
-* RF: tone and DC sweep on rfcm through 50 ohm, opened when the driver takes over
-Vd    vd    0 0
+* RF: tone and the tester's DC on rfcm through 50 ohm, opened when the driver takes over
+Vd    vd    0 pwl(0 0 62n 0 67n 0.2 72n 0.2 77n -0.2 82n -0.2 87n 0.2 92n 0.2 97n 0)
 Vrfp  rfcm  mrp sin(0 5m 2.45g)
 Erfp  srp   mrp vd 0 0.5
 Rsp   srp   xsp 50
@@ -49,15 +49,6 @@ Vrl0  rl0   0 pwl(0 0 210n 0 210.2n 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* active: test-mode DC sweep at each pol
-dc Vd -0.2 0.2 0.02
-.include $ROOT/benches/vce_lets.inc
-wrdata vce_dc_pos.dat q5p q5n q7p q7n qrep q11 q12 q13 q14 l1n l1p l2n l2p q9 q10 q1 q2 q3 q4
-alter Vpol dc = 0
-dc Vd -0.2 0.2 0.02
-.include $ROOT/benches/vce_lets.inc
-wrdata vce_dc_neg.dat q5p q5n q7p q7n qrep q11 q12 q13 q14 l1n l1p l2n l2p q9 q10 q1 q2 q3 q4
 
 * transient
 tran 1n 300n 0 50p uic

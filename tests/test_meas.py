@@ -621,3 +621,144 @@ def test_tone_below_density_floor_fails():
     t = np.linspace(0, 20e-9, 181)                        # 9 points per period of 1 GHz
     with pytest.raises(meas.MeasError):
         meas.tones(t, [np.sin(2 * np.pi * 1e9 * t + 0.3)], [1e9], 0, 20e-9)
+
+
+# ---- sweeps as time windows of one transient ----------------------------------
+def ramp_file(tmp_path, c_pos, c_neg):
+    """Two test-mode ramps in one record: 100-200 ns at pol 1, 300-400 ns at pol 0."""
+    t = np.linspace(0, 500e-9, 5001)
+    x = np.interp(t, [0, 100e-9, 200e-9, 300e-9, 400e-9, 500e-9], [-0.2, -0.2, 0.2, 0.2, -0.2, -0.2])
+    pos = 0.1 + 5 * x + c_pos * x**3
+    neg = -(0.1 + 5 * x + c_neg * x**3)
+    y = np.where(t < 250e-9, pos, neg)
+    y = np.where((t > 200e-9) & (t < 300e-9), 3.0, y)       # the pol change: no sweep
+    return write(tmp_path / "ramp.txt", ["time", "vrf", "vif"], t, x, y)
+
+
+def ramp_dev(c):
+    x = np.linspace(-0.2, 0.2, 1001)
+    y = 0.1 + 5 * x + c * x**3
+    b, a = np.polyfit(x, y, 1)
+    return 100 * np.max(np.abs(y - (a + b * x))) / abs(a + b * 0.2)
+
+
+RAMP_WINDOWS = ["--windows", "100e-9:200e-9", "300e-9:400e-9"]
+
+
+@pytest.mark.parametrize("c_pos, c_neg", [(-8.0, -2.0), (-2.0, -8.0)])
+def test_dclin_windows_worst_in_both_orders(tmp_path, capsys, c_pos, c_neg):
+    f = ramp_file(tmp_path, c_pos, c_neg)
+    rc, figs, _ = run(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+                       "--gain-name", "g"] + RAMP_WINDOWS, capsys)
+    assert rc == 0
+    assert figs["d"] == pytest.approx(ramp_dev(-8.0), rel=0.02)
+    assert figs["d_0"] == pytest.approx(ramp_dev(c_pos), rel=0.02)
+    assert figs["gain_1"] == pytest.approx(-(5 + 0.6 * 0.04 * c_neg), rel=0.05)
+    assert figs["g"] > 0 > figs["gain_1"]
+
+
+def test_dclin_window_across_the_pol_change_is_not_a_line(tmp_path, capsys):
+    f = ramp_file(tmp_path, -8.0, -8.0)
+    rc, figs, _ = run(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+                       "--windows", "100e-9:260e-9"], capsys)
+    assert rc == 0 and figs["d"] > 10
+
+
+def test_dclin_window_outside_the_record_fails(tmp_path, capsys):
+    f = ramp_file(tmp_path, -8.0, -8.0)
+    fails(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+           "--windows", "400e-9:600e-9"], capsys, "outside")
+
+
+def test_dclin_windows_need_one_file(tmp_path, capsys):
+    f = ramp_file(tmp_path, -8.0, -8.0)
+    fails(["dclin", f, f, "--x-col", "vrf", "--y-col", "vif", "--name", "d"] + RAMP_WINDOWS,
+          capsys, "exactly one")
+
+
+@pytest.mark.parametrize("text", ["2e-7", "3e-7:1e-7", "a:b", "nan:1"])
+def test_dclin_garbled_window_is_refused(tmp_path, capsys, text):
+    f = ramp_file(tmp_path, -8.0, -8.0)
+    with pytest.raises(SystemExit) as e:
+        meas.main(["dclin", str(f), "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+                   "--windows", text])
+    assert e.value.code != 0
+
+
+def test_tmgain_dc_window_takes_the_slope_of_the_ramp(mixer, tmp_path, capsys):
+    f = ramp_file(tmp_path, 0.0, 0.0)
+    argv = ["tmgain", mixer, f] + TMGAIN + ["--dc-window", "100e-9:200e-9"]
+    rc, figs, _ = run(argv, capsys)
+    assert rc == 0
+    assert figs["g_dc"] == pytest.approx(5.0, rel=1e-3)
+    assert figs["tm_delta_db"] == pytest.approx(CG - 20 * math.log10(5.0) + 3.9224, abs=0.05)
+
+
+# ---- staircase sweeps of one transient -------------------------------------------
+def stair_file(tmp_path, c_pos, c_neg, lag=0.0):
+    """21 levels a sweep, 60 ns each from 100 ns (pol 1 up) and from 1500 ns (pol 0 down);
+    each level settles from the one before with a 5 ns time constant."""
+    t = np.arange(0, 2800e-9, 0.5e-9)
+    levels = np.linspace(-0.2, 0.2, 21)
+    x = np.full_like(t, -0.2)
+    y = np.zeros_like(t)
+    for start, sweep, c, sign in ((100e-9, levels, c_pos, 1), (1500e-9, levels[::-1], c_neg, -1)):
+        before = sign * (0.1 + 5 * sweep[0] + c * sweep[0]**3) + lag
+        for k, v in enumerate(sweep):
+            a = start + 60e-9 * k
+            m = (t >= a) & (t < a + 60e-9)
+            x[m] = v
+            target = sign * (0.1 + 5 * v + c * v**3)
+            y[m] = target + (before - target) * np.exp(-(t[m] - a) / 5e-9)
+            before = target
+    return write(tmp_path / "stair.txt", ["time", "vrf", "vif"], t, x, y)
+
+
+STAIRS = ["--stairs", "158e-9:60e-9:21", "1558e-9:60e-9:21"]
+
+
+def stair_dev(c):
+    x = np.linspace(-0.2, 0.2, 21)
+    y = 0.1 + 5 * x + c * x**3
+    b, a = np.polyfit(x, y, 1)
+    return 100 * np.max(np.abs(y - (a + b * x))) / abs(a + b * 0.2)
+
+
+@pytest.mark.parametrize("c_pos, c_neg", [(-8.0, -2.0), (-2.0, -8.0)])
+def test_dclin_stairs_worst_in_both_orders(tmp_path, capsys, c_pos, c_neg):
+    f = stair_file(tmp_path, c_pos, c_neg)
+    rc, figs, _ = run(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d"] + STAIRS,
+                      capsys)
+    assert rc == 0
+    assert figs["d"] == pytest.approx(stair_dev(-8.0), rel=0.01)
+    assert figs["d_1"] == pytest.approx(stair_dev(c_neg), rel=0.01)
+    assert figs["gain_0"] > 0 > figs["gain_1"]
+
+
+def test_dclin_stairs_read_early_see_the_settling(tmp_path, capsys):
+    f = stair_file(tmp_path, -2.0, -2.0)
+    early = ["--stairs", "103e-9:60e-9:21", "1503e-9:60e-9:21"]
+    rc, figs, _ = run(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d"] + early,
+                      capsys)
+    assert rc == 0 and figs["d"] > 2 * stair_dev(-2.0)
+
+
+def test_dclin_stairs_outside_the_record_fail(tmp_path, capsys):
+    f = stair_file(tmp_path, -2.0, -2.0)
+    fails(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+           "--stairs", "2500e-9:60e-9:21"], capsys, "outside")
+
+
+def test_dclin_stairs_and_windows_together_fail(tmp_path, capsys):
+    f = stair_file(tmp_path, -2.0, -2.0)
+    fails(["dclin", f, "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+           "--windows", "100e-9:200e-9"] + STAIRS, capsys, "not both")
+
+
+@pytest.mark.parametrize("text", ["1e-7:6e-8", "1e-7:-6e-8:21", "1e-7:6e-8:2", "a:b:c"])
+def test_dclin_garbled_stairs_are_refused(tmp_path, text):
+    f = stair_file(tmp_path, -2.0, -2.0)
+    with pytest.raises(SystemExit) as e:
+        meas.main(["dclin", str(f), "--x-col", "vrf", "--y-col", "vif", "--name", "d",
+                   "--stairs", text])
+    assert e.value.code != 0
