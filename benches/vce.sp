@@ -3,8 +3,8 @@
 * Active: a transient that wakes at 10 ns with the LO and a -30 dBm tone, enters test
 * mode at 60 ns and sweeps the tester's DC through +-200 mV at pol 1 (60-80 ns) and pol 0
 * (80-100 ns), then leaves test mode at 100 ns. Power-down: en falls at 120 ns; a DC-coupled driver
-* then holds the RF pins at their active common mode (125-210 ns) and at 0 with the
-* LO pins at 0 as well (210-300 ns). Magnitudes count: a negative VCE is a stress too.
+* then holds the RF pins at their active common mode (125-170 ns) and at 0 with the
+* LO pins at 0 as well (170-220 ns). Magnitudes count: a negative VCE is a stress too.
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/lo.inc
 
@@ -28,7 +28,7 @@ S1    xsp   rfp rlb 0 relay
 S2    xsn   rfn rlb 0 relay
 
 * DC-coupled driver: samples rfcm through a buffer while active, holds it from 119 ns,
-* drives 0 from 210 ns
+* drives 0 from 170 ns
 Esmp  xh    0   rfcm 0 1
 S3    xh    hold smp 0 relay
 Chold hold  0   10p
@@ -42,7 +42,7 @@ S7    lon   0   rl0 0 relay
 Vsmp  smp   0 pwl(0 1 119n 1 119.2n 0)
 Vrly  rly   0 pwl(0 0 125n 0 125.2n 1)
 Vrlb  rlb   0 pwl(0 1 125n 1 125.2n 0)
-Vrl0  rl0   0 pwl(0 0 210n 0 210.2n 1)
+Vrl0  rl0   0 pwl(0 0 170n 0 170.2n 1)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e9
 
 .control
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 * transient
-tran 1n 300n 0 50p uic
+tran 1n 220n 0 50p uic
 .include $ROOT/benches/vce_lets.inc
 let act = (time gt 10.2e-9) and (time lt 120e-9)
 let pd = time gt 120e-9

@@ -57,7 +57,34 @@ Each figure below comes from the named bench at the named corner on the schemati
 (estimated wire loads, kit models from signoff), run by `signoff sim` or `signoff run` on
 signoff/zanda_mixer.toml. The limits are the specification's.
 
-RESULTS_TABLE
+The following table gives, for every row of the specification, the worst figure over
+the corners that the row is held at (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C,
+ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from one
+`signoff run` of this revision.
+
+| row | limit | figure | worst at | bench | status |
+|---|---|---|---|---|---|
+| function_tt | 0 checks failed | 0 | tt | function | met |
+| function | 0 checks failed | 0 at every corner | all four | function | met |
+| conversion_gain | >= 8 dB | 9.28 dB (tt 9.67 dB) | ss_hot | gain | met |
+| dc_linearity | <= 1 % FS | 0.60 % (tt 0.46 %) | ss_hot | dclin | met |
+| dc_linearity_mismatch | <= 1 % FS, 10 samples | 5.63 %, mid trim code | tt, sample 1 | dclin | unmet, pending (trim search) |
+| switching_factor | -1 to +1 dB | -0.28 dB (range -0.28 to -0.16) | tt | tmgain | met |
+| wake_up | <= 100 ns | 27.8 ns | ss_hot | wake | met |
+| pd_current | <= 1 uA at 85 C, 3.6 V | 0.045 uA | ff_cold | ipd | met |
+| active_current | <= 17 mA at tt | 11.96 mA | tt | iact | met |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 2.58 V | ff_cold, -40 C | vce | unmet, pending |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.506 V (1.59 V at ff_cold, 85 C, in a run with a 20 ps step) | tt, 85 C | vce | unmet, pending |
+| iip3 | >= 0 dBm (model) | not built | | model | pending |
+| model_agreement | -1 to +1 dB (model) | not built | | model | pending |
+| nf_dsb (stretch) | <= 18 dB, estimate | 23.7 dB at tt, 24.6 dB at ss_hot; no valid operating point at -40 C | ss_hot | noise | unmet, printed |
+| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 23.4 mV | tt | offset | unmet, printed |
+| seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
+
+The noise figure is an estimate from .noise with the LO held static in test mode,
+because ngspice has no periodic noise analysis. Other figures of the same run: DC gain
+4.94 at tt (4.69 at ss_hot, 5.12 at ss_cold, tmgain), test-mode tail sink at 0.31 V and
+converter mid-tail at 0.20 V at ss_cold (dclin).
 
 ## 4. Use
 

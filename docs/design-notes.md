@@ -70,4 +70,66 @@ corner that showed it are named; "schematic" is the view throughout.
 16. **Converter VCE of 2.4 V while waking (vce, tt at 85 C, 3.6 V).** The diode tops rise
     in about 1 ns, but rfcm, and with it the converter emitters, charged 1 pF from the
     0.25 mA replica; in the bench a 10 pF sample-and-hold on rfcm made it worse. Fix: a
-    0.15 pF rfcm capacitor and a buffered sample-and-hold.
+    0.15 pF rfcm capacitor and a buffered sample-and-hold; the converter now stays at
+    0.85 V or less (vce, all corners).
+17. **Test-mode verdicts wrong at ff_cold for the +50 mV input (function, ff_cold).** After
+    a 250 mV step of the RF input the IF output carries a self-heating tail of about 12 ns
+    and 5 % of the step, so a strobe 19 ns after the step read 0.274 V against a window
+    ending at 0.267 V. Fix: the schedule holds each RF level for 45 ns before the first
+    strobe and reads the off window 20 ns later at the same level.
+18. **DC linearity read 0.76 % instead of 0.46 % (dclin as a 1 us ramp, tt).** The same
+    thermal tail lags a ramp and bends the line at its ends. The DC sweep itself is no
+    way out, because its operating point does not converge at ss_cold. Fix: a staircase
+    of 21 levels, each read 58 ns after its step (0.46 % at tt).
+19. **Noise figure of 389 dB at -40 C (noise, ss_cold and ff_cold).** The operating point
+    came back from ngspice's transient fallback in a dead state, with no error. Fix in the
+    bench: a polarity's figure is printed only if its 10 MHz gain is within 30 % of 4.9,
+    so the cold corners now read "not measured". The operating point at -40 C is open.
+
+## 4. Limiter, comparator, level shifter and measurements
+
+These were met on the block benches (benches/blocks.toml, `make blocks`).
+
+20. **Test-mode LO leaked through the limiter's stage 1 (14 % of the swing, blk_lolim, tt).**
+    The steering base sat only 0.02 V above the LO peak, behind a 0.1 V drop across a 2u
+    PMOS switch. Fix: a 10u switch and the steering high level at vcc - 1.14 V; 0.05-0.8 %.
+21. **Limiter VCE of 1.65 V and 6 uA in power-down (blk_lolim).** t2 floated and the tops
+    rose to vcc after the sinks stopped. Fix: a strong enable inverter, 10u top clamps and
+    a t2 pull-down.
+22. **Limiter VCE of 1.3 V on the power-down edge at ff_cold (blk_lolim).** A strong tail
+    clamp pulled the emitters down under still-high collectors. Fix: t2 falls through
+    100 kohm, after the tops; 0.99 V.
+23. **t2 kicked 4 V above vcc (blk_lolim).** A long-L clamp's gate charge coupled onto t2.
+    Fix: a minimum-L switch in series with a resistor.
+24. **Steering base kicked above its high level on the pol edge, VCB -0.72 V (blk_lolim).**
+    Fix: a 7x7 um cap_cmim on each steering base; -0.57 V, transient only.
+25. **Level shifter fall delay 1.77 ns at ss_cold (blk_lvlup).** The output rose through
+    the weak cross-coupled PMOS into one large inverter. Fix: a three-stage buffer, wider
+    pull-downs; 1.38 ns.
+26. **Level shifter leakage 4.5 nA at ff, 85 C, 3.6 V (blk_lvlup).** The 1.2 V input
+    inverter's PMOS at l = 0.13 um leaked. Fix: l = 0.3 um for the PMOS only; 1.5 nA.
+27. **Comparator operating point failed at ss_cold (blk_wcomp).** With the tails off, the
+    input pairs' wells floated on their own sources. Fix: the pair wells on vcc.
+28. **meas.py: a flat DC sweep passed, an empty count line read the next line, and a
+    non-numeric count crashed (tests/test_meas.py).** Fix: linfit refuses a flat sweep,
+    the count's pattern stays on its line, and a garbled count is a measurement error.
+    The tone measurement also requires 20 points a period, where linear resampling loses
+    0.07 dB at most.
+
+## 5. Open
+
+29. **Limiter VCE of 2.58 V on wake (vce, ff_cold at -40 C, 3.6 V).** The stage-1 tops
+    come up within a few ns of en, while the input bias, made from the stage-1 output
+    common mode, still charges the two LO coupling capacitors (about 15 ns); the stage-1
+    emitters sit low under high collectors. The lower pair reaches 1.68 V in the same
+    edge. To be fixed with the corners: a slower stage-1 header or a low-impedance input
+    bias on wake.
+30. **Quad VCE of 1.506 V in power-down (vce, tt at 85 C, 3.6 V).** While a DC-coupled
+    driver holds the RF pins at the active common mode, the lower pair's base-collector
+    junctions lift the quad's emitters, which float in power-down and keep the charge when
+    the pins return to 0. To be fixed with the corners: let the quad's bases follow as the
+    diode tops do, or give the emitters a defined power-down level.
+31. **Timestep too small at 85 C, 3.6 V (vce).** At reltol 1e-4 a run still stops near
+    40-55 ns in a follower diode (Q14): at ff_cold with a 50 ps step limit, at tt with
+    20 ps; trtol = 1 or reltol = 1e-5 got through 80 ns at several times the CPU. Open;
+    the vce rows stand in signoff/pending.
