@@ -35,23 +35,7 @@ sequencer come next; what is not met or not built yet is listed in signoff/pendi
 | ip/zm_lvlup.sp | 1.2 V to vcc level shifter |
 | ip/zanda_mixer.sp | top level, wires only |
 
-## 2. Pins
-
-The top subcircuit's pins are given in the following table.
-
-| pin | level and use |
-|---|---|
-| vcc, vdd12, vss | 3.0-3.6 V supply; 1.08-1.32 V logic supply; ground |
-| rfp, rfn | RF in, DC-coupled, biased from rfcm through 2.6 kohm rppd each |
-| rfcm | the RF common mode (xp + 0.25 V), for a DC-coupled driver and the tester |
-| lop, lon | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
-| ifp, ifn | IF out into 2 kohm in parallel with 2 pF across the pair |
-| iref | 100 uA pushed in; it flows in power-down too |
-| en, tm, pol, strobe, trim4..trim0 | 1.2 V logic: en = 0 power-down, tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code |
-| thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
-| above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
-
-## 3. Results
+## 2. Results
 
 Each figure below comes from the named bench at the named corner on the schematic view
 (estimated wire loads, kit models from signoff), run by `signoff sim` or `signoff run` on
@@ -81,10 +65,31 @@ ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from one
 | if_offset (stretch) | +-20 mV, 3 sigma of 20 | 23.4 mV | tt | offset | unmet, printed |
 | seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
 
+The test-mode DC transfer at typical, from the dclin bench of the same run, is drawn in
+docs/dclin_tt.png (made by docs/plot_dclin.py from the bench's data file).
+
+![Test-mode DC transfer at tt](docs/dclin_tt.png)
+
 The noise figure is an estimate from .noise with the LO held static in test mode,
 because ngspice has no periodic noise analysis. Other figures of the same run: DC gain
 4.94 at tt (4.69 at ss_hot, 5.12 at ss_cold, tmgain), test-mode tail sink at 0.31 V and
 converter mid-tail at 0.20 V at ss_cold (dclin).
+
+## 3. Pins
+
+The top subcircuit's pins are given in the following table.
+
+| pin | level and use |
+|---|---|
+| vcc, vdd12, vss | 3.0-3.6 V supply; 1.08-1.32 V logic supply; ground |
+| rfp, rfn | RF in, DC-coupled, biased from rfcm through 2.6 kohm rppd each |
+| rfcm | the RF common mode (xp + 0.25 V), for a DC-coupled driver and the tester |
+| lop, lon | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
+| ifp, ifn | IF out into 2 kohm in parallel with 2 pF across the pair |
+| iref | 100 uA pushed in; it flows in power-down too |
+| en, tm, pol, strobe, trim4..trim0 | 1.2 V logic: en = 0 power-down, tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code |
+| thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
+| above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
 
 ## 4. Use
 
@@ -98,7 +103,10 @@ everything that failed is on the list signoff/pending.
     make blocks  # the block benches of the limiter, level shifter and comparator (CORNER=tt)
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending.
-CI_TIME
+On the 8-core machine of this revision, .ci/run on a clean clone with an empty HOME took
+27 minutes (1620 s) of wall time, of which the sign-off took 161 minutes of CPU; its last
+line was SIGNOFF OPEN, with every failing item on signoff/pending. On a 2-core machine
+expect about three times the wall time.
 
 ## 5. Files
 
@@ -109,5 +117,5 @@ CI_TIME
 | benches/function_stim.py | writes benches/function_stim.inc, the test-mode schedule of the function bench |
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests of meas.py; tests/faults/ holds the planted faults |
-| docs/ | review table, design notes |
+| docs/ | review table, design notes, the DC-transfer plot and its script (needs matplotlib) |
 | doc/design_review.rst | the plan's review cases and where each is covered |

@@ -15,11 +15,11 @@ stated otherwise. The cases themselves and their fixes are in doc/design_review.
 | R6 | vce in power-down with the LO and RF pins at common mode and at 0 | vce at all four corners, 3.6 V, -40 and 85 C, schematic | limiter met (1.40 V worst in power-down, ff_cold at -40 C); the quad reaches 1.506 V (tt at 85 C), pending |
 | R7 | vce across en, tm and pol edges | vce, same runs | unmet on the en rising edge: limiter stage 1 reaches 2.58 V (its input bias recharges the LO coupling capacitors) and the lower pair 1.68 V, both at ff_cold, -40 C; pending |
 | R8 | function at +-200 mV and +50 mV | function at all four corners, schematic | met, 0 errors |
-| R9 | fault strobe_shifter_stuck against function_tt | signoff run, faults check | see the faults line of the last run |
+| R9 | fault strobe_shifter_stuck against function_tt | signoff run, faults check (function_tt at tt on the patched copy) | met: the planted stuck shifter fails function_tt (faults: 2 of 2 caught) |
 | R10 | function with zm_seq co-simulated | not run: zm_seq not built | pending (zm_seq) |
 | R11 | tmgain at every corner | tmgain at all four corners, schematic | met, -0.28 to -0.16 dB |
 | R12 | gain at every corner; extraction later | gain at all four corners, schematic | met on the schematic, 9.28 dB worst; extraction pending (layout-core) |
-| R13 | CI wall time | .ci/run on a clean clone | see the README |
+| R13 | CI wall time | .ci/run on a clean clone, 8 cores | given in the README's section 4; the sign-off alone took 29.7 min wall and 178 min CPU |
 | S1 | dclin under mismatch with the trim found at 27 C and held | not run: the trim search is not built | circuit changed (R_t is rsil, DAC from a direct iref copy); the search rule is pending (trim-search) |
 | S2 | vce in power-down with the RF pins held at the active common mode | vce at all four corners, schematic | diodes met (1.12 V worst in power-down, magnitudes taken); the quad is pending (vce_powerdown) |
 | S3 | dclin and gain at ss_cold with the drops' corner tolerance | dclin and gain, ss_cold, schematic | the case does not occur as built: the tail sink sits at 0.31 V, dclin 0.58 %, gain 10.1 dB |
