@@ -283,13 +283,17 @@ def stair(text):
     return t0 + dt * np.arange(n)
 
 
+def one_transient(files, x_col, y_col, what):
+    """Time, x and y of the single transient file that windowed sweeps come from."""
+    if len(files) != 1:
+        raise MeasError(f"{what} need exactly one transient file")
+    path, tab = load(files[0])
+    return time_axis(tab, path), column(tab, x_col, path), column(tab, y_col, path)
+
+
 def sampled(files, x_col, y_col, stairs):
     """(x, y) of each staircase sweep of a single transient, read at its sample times."""
-    if len(files) != 1:
-        raise MeasError("staircase sweeps need exactly one transient file")
-    path, tab = load(files[0])
-    t = time_axis(tab, path)
-    x, y = column(tab, x_col, path), column(tab, y_col, path)
+    t, x, y = one_transient(files, x_col, y_col, "staircase sweeps")
     out = []
     for times in stairs:
         check_window(t, times[0], times[-1], "staircase")
@@ -305,11 +309,7 @@ def sweeps(files, x_col, y_col, windows):
             path, tab = load(name)
             out.append((column(tab, x_col, path), column(tab, y_col, path)))
         return out
-    if len(files) != 1:
-        raise MeasError("time windows need exactly one transient file")
-    path, tab = load(files[0])
-    t = time_axis(tab, path)
-    x, y = column(tab, x_col, path), column(tab, y_col, path)
+    t, x, y = one_transient(files, x_col, y_col, "time windows")
     out = []
     for t0, t1 in windows:
         check_window(t, t0, t1, "sweep")

@@ -43,8 +43,9 @@ signoff/zanda_mixer.toml. The limits are the specification's.
 
 The following table gives, for every row of the specification, the worst figure over
 the corners that the row is held at (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C,
-ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from one
-`signoff run` of this revision.
+ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from the `signoff run`
+of this revision's CI; the vce and noise rows are from `signoff sim` of their benches at all
+four corners after the last change to those benches.
 
 | row | limit | figure | worst at | bench | status |
 |---|---|---|---|---|---|
@@ -57,11 +58,11 @@ ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from one
 | wake_up | <= 100 ns | 27.8 ns | ss_hot | wake | met |
 | pd_current | <= 1 uA at 85 C, 3.6 V | 0.045 uA | ff_cold | ipd | met |
 | active_current | <= 17 mA at tt | 11.96 mA | tt | iact | met |
-| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 2.58 V | ff_cold, -40 C | vce | unmet, pending |
-| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.506 V (1.59 V at ff_cold, 85 C, in a run with a 20 ps step) | tt, 85 C | vce | unmet, pending |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 2.58 V; the run at ff_cold, 85 C stops (timestep too small) | ff_cold, -40 C | vce | unmet, pending |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.498 V where measured; not measured at ff_cold, 85 C (timestep too small), where a run with a 20 ps step gave 1.59 V | tt, 85 C | vce | pending |
 | iip3 | >= 0 dBm (model) | not built | | model | pending |
 | model_agreement | -1 to +1 dB (model) | not built | | model | pending |
-| nf_dsb (stretch) | <= 18 dB, estimate | 23.7 dB at tt, 24.6 dB at ss_hot; no valid operating point at -40 C | ss_hot | noise | unmet, printed |
+| nf_dsb (stretch) | <= 18 dB, estimate | 23.7 dB at tt, 24.6 dB at ss_hot; not measured at -40 C (no valid operating point) | ss_hot | noise | unmet, printed |
 | if_offset (stretch) | +-20 mV, 3 sigma of 20 | 23.4 mV | tt | offset | unmet, printed |
 | seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
 

@@ -124,7 +124,7 @@ These were met on the block benches (benches/blocks.toml, `make blocks`).
     emitters sit low under high collectors. The lower pair reaches 1.68 V in the same
     edge. To be fixed with the corners: a slower stage-1 header or a low-impedance input
     bias on wake.
-30. **Quad VCE of 1.506 V in power-down (vce, tt at 85 C, 3.6 V).** While a DC-coupled
+30. **Quad VCE of 1.5 V in power-down (vce, tt at 85 C, 3.6 V: 1.506 V with 135 ns at each pin level, 1.498 V with the present 45-50 ns; 1.59 V at ff_cold, 85 C, with a 20 ps step).** While a DC-coupled
     driver holds the RF pins at the active common mode, the lower pair's base-collector
     junctions lift the quad's emitters, which float in power-down and keep the charge when
     the pins return to 0. To be fixed with the corners: let the quad's bases follow as the
