@@ -105,7 +105,7 @@ everything that failed is on the list signoff/pending.
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending.
 On the 8-core machine of this revision, .ci/run on a clean clone with an empty HOME took
-27 minutes (1620 s) of wall time, of which the sign-off took 161 minutes of CPU; its last
+27 minutes (1643 s) of wall time, of which the sign-off took 167 minutes of CPU; its last
 line was SIGNOFF OPEN, with every failing item on signoff/pending. On a 2-core machine
 expect about three times the wall time.
 
