@@ -29,7 +29,7 @@ Rsn   srn   rfn 50
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.tail) v(xdut.emid) v(xdut.ifnp) v(xdut.xquad.qp)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.tail) v(xdut.emid) v(xdut.ifnp) v(xdut.qp)
 tran 1n 2760n 0 1n uic
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
@@ -38,7 +38,7 @@ set wr_vecnames
 wrdata dclin.dat vrf vif
 
 * headroom over the sweeps: the two single-device sinks, the cascode, the IF node
-let room_casc = v(xdut.ifnp) - v(xdut.xquad.qp)
+let room_casc = v(xdut.ifnp) - v(xdut.qp)
 meas tran tail_min_v min v(xdut.tail) from=100n to=2760n
 meas tran emid_min_v min v(xdut.emid) from=100n to=2760n
 meas tran casc_vds_min_v min room_casc from=100n to=2760n

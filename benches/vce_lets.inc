@@ -1,10 +1,10 @@
 * vce_lets.inc  VCE of every npn13G2 by terminal pair (inside .control)
 * converter Q5/Q6, diodes Q7/Q8, rfcm replica
-let q5p  = v(xdut.xconv.dxp)  - v(xdut.xconv.e5)
-let q5n  = v(xdut.xconv.dxn)  - v(xdut.xconv.e6)
-let q7p  = v(xdut.xconv.vls)  - v(xdut.xconv.dxp)
-let q7n  = v(xdut.xconv.vls)  - v(xdut.xconv.dxn)
-let qrep = v(xdut.xconv.nrep) - v(rfcm)
+let q5p  = v(xdut.dxp)  - v(xdut.xcore.e5)
+let q5n  = v(xdut.dxn)  - v(xdut.xcore.e6)
+let q7p  = v(xdut.vls)  - v(xdut.dxp)
+let q7n  = v(xdut.vls)  - v(xdut.dxn)
+let qrep = v(xdut.xrfcm.nrep) - v(rfcm)
 * followers and their collector diodes
 let q11  = v(xdut.xbuf.cfp)   - v(ifp)
 let q12  = v(xdut.xbuf.cfn)   - v(ifn)
@@ -16,9 +16,9 @@ let l1p  = v(xdut.xlo.o1p)    - v(xdut.t1)
 let l2n  = v(xdut.loqn)       - v(xdut.t2)
 let l2p  = v(xdut.loqp)       - v(xdut.t2)
 * lower pair and quad
-let q9   = v(xdut.xquad.ca)   - v(xdut.tail)
-let q10  = v(xdut.xquad.cb)   - v(xdut.tail)
-let q1   = v(xdut.xquad.qp)   - v(xdut.xquad.ca)
-let q2   = v(xdut.xquad.qn)   - v(xdut.xquad.ca)
-let q3   = v(xdut.xquad.qn)   - v(xdut.xquad.cb)
-let q4   = v(xdut.xquad.qp)   - v(xdut.xquad.cb)
+let q9   = v(xdut.xcore.ca)   - v(xdut.tail)
+let q10  = v(xdut.xcore.cb)   - v(xdut.tail)
+let q1   = v(xdut.qp)   - v(xdut.xcore.ca)
+let q2   = v(xdut.qn)   - v(xdut.xcore.ca)
+let q3   = v(xdut.qn)   - v(xdut.xcore.cb)
+let q4   = v(xdut.qp)   - v(xdut.xcore.cb)

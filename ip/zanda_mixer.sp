@@ -18,9 +18,11 @@ XLt0  trim0  trimh0  vcc vdd12 vss zm_lvlup
 * bias; the follower sinks sit on ifp/ifn and the replica sink on rfcm
 Xbias iref enh tmh tail emid t1 t2 ifp ifn tcmp rfcm itrim vcasq vbp vcc vss zm_bias
 
-* signal path
-Xconv rfp rfn rfcm xp xn emid itrim enh trimh4 trimh3 trimh2 trimh1 trimh0 vcc vss zm_conv
-Xquad xp xn loqp loqn tail ifnp ifnn vcasq vbp vcc vss zm_quad
+* signal path: the drawn core between its schematic neighbours
+Xrfcm rfp rfn rfcm vls enh vcc vss zm_rfcm
+Xtrim dxp dxn xp xn itrim enh trimh4 trimh3 trimh2 trimh1 trimh0 vcc vss zm_trim
+Xcore rfp rfn dxp dxn emid vls xp xn tail loqp loqn qp qn ifnp ifnn vcc vss zm_core
+Xcasc qp qn ifnp ifnn vcasq vbp vcc vss zm_casc
 Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
 Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
 
