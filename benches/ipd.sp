@@ -1,13 +1,26 @@
-* ipd.sp  power-down supply current
+* ipd.sp  power-down supply current in three control states
+*
+* en stays low throughout; the supply current of both supplies is averaged over the
+* last 0.8 us of each state, and the worst is the figure:
+*   0-2 us    vdd12 absent, every logic pin at 0 (the 1.2 V domain gated off)
+*   2-3 us    vdd12 raised late, controls low
+*   3-4.5 us  tm, pol, strobe and every trim bit high with en low
+* LO absent, RF pins at rfcm through 50 ohm.
 .include $ROOT/benches/pins.inc
-.include $ROOT/benches/trim_mid.inc
 .include $ROOT/benches/idle_th.inc
+.param vdd12_on = 2u
 
-* en low throughout; LO absent, RF pins at rfcm through 50 ohm
+* controls
 Ven   en     0 0
-Vtm   tm     0 0
-Vpol  pol    0 0
-Vstb  strobe 0 0
+Vtm   tm     0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vpol  pol    0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vstb  strobe 0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt5   trim5  0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt4   trim4  0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt3   trim3  0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt2   trim2  0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt1   trim1  0 pwl(0 0 3u 0 3.0002u {vdd12})
+Vt0   trim0  0 pwl(0 0 3u 0 3.0002u {vdd12})
 Rsp   rfcm  rfp 50
 Rsn   rfcm  rfn 50
 Rlp   lop   0 1meg
@@ -15,9 +28,9 @@ Rln   lon   0 1meg
 
 .control
 set num_threads=1
-tran 1n 2u 0 50n uic
+save i(Vcc) i(Vdd12)
+tran 1n 4.5u 0 50n uic
 
-* both supplies, averaged over the last microsecond once the power-up has died away
 let isup = -i(Vcc) - i(Vdd12)
 set wr_singlescale
 set wr_vecnames

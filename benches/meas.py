@@ -5,6 +5,7 @@
 
     meas.py gain  FILE --if-col C --rf-col C --f-if F --f-rf F --t0 T --periods-if N --name NAME
     meas.py dclin FILE [FILE ...] --x-col C --y-col C --name NAME [--gain-name NAME]
+                  [--gain-prefix NAME]
                   [--windows T0:T1 ... | --stairs T0:DT:N ...]   (one transient FILE:
                   a sweep a time window, or a staircase read at T0 + k DT)
     meas.py wake  FILE --col C --t-start T --tol V --avg T --final-window T [--t-end T]
@@ -17,6 +18,10 @@
                   --name NAME
     meas.py vce   FILE [FILE ...] --name NAME
     meas.py mean  FILE --col C --t0 T --t1 T [--scale K] --name NAME
+    meas.py maxmean FILE --col C --windows T0:T1 [T0:T1 ...] [--scale K] --name NAME
+                  (the largest of the windows' means, and each as NAME_k)
+    meas.py trim  FILE --col C --out-col C --stairs T0:DT:N --name NAME
+                  (one code a step: code k read at T0 + k DT, N = 2^bits)
 
 Files are written after `set wr_singlescale` and `set wr_vecnames`; a relative FILE
 is read from the run's folder $SIGNOFF_DIR. Figures go to stdout as `name = number`.
@@ -328,7 +333,7 @@ def cmd_dclin(o):
     fits = [linfit(x, y) for x, y in data]
     out = [(o.name, max(dev for _, _, dev in fits))]
     out += [(f"{o.name}_{k}", dev) for k, (_, _, dev) in enumerate(fits)]
-    out += [(f"gain_{k}", b) for k, (_, b, _) in enumerate(fits)]
+    out += [(f"{o.gain_prefix}_{k}", b) for k, (_, b, _) in enumerate(fits)]
     if o.gain_name:
         out.append((o.gain_name, fits[0][1]))
     return out
@@ -423,6 +428,49 @@ def cmd_mean(o):
     return [(o.name, o.scale * mean(t, column(tab, o.col, path), o.t0, o.t1))]
 
 
+# ---- maxmean: the worst of several states' mean values -----------------------
+def cmd_maxmean(o):
+    path, tab = load(o.file)
+    t = time_axis(tab, path)
+    y = column(tab, o.col, path)
+    means = [o.scale * mean(t, y, t0, t1) for t0, t1 in o.windows]
+    return [(o.name, max(means))] + [(f"{o.name}_{k}", m) for k, m in enumerate(means)]
+
+
+# ---- trim: the offset DAC stepped through every code ------------------------
+def trim_figures(v, out):
+    """Step, span, DNL, bit weights of a DAC read at codes 0..N-1, and output reversals.
+
+    v is the trim voltage at each code, out the IF output there. The step is the
+    end-point LSB (signed); each bit's weight is v[2^b] - v[0] against 2^b steps.
+    """
+    n = len(v)
+    bits = int(round(math.log2(n))) if n > 1 else 0
+    if n < 4 or 2 ** bits != n:
+        raise MeasError(f"{n} codes: need a power of two, at least 4")
+    if len(out) != n:
+        raise MeasError("trim voltage and output have different lengths")
+    span = float(v[-1] - v[0])
+    if span == 0:
+        raise MeasError("the trim voltage does not move: dead DAC")
+    lsb = span / (n - 1)
+    dnl = float(np.max(np.abs(np.diff(v) / lsb - 1)))
+    bit_err = max(abs((v[2 ** b] - v[0]) / lsb - 2 ** b) for b in range(bits))
+    trend = np.sign(out[-1] - out[0])
+    reversals = int(np.count_nonzero(np.sign(np.diff(out)) == -trend)) if trend else n - 1
+    return lsb, span, dnl, float(bit_err), reversals
+
+
+def cmd_trim(o):
+    if len(o.stairs) != 1:
+        raise MeasError("give exactly one staircase of codes")
+    (x, y), = sampled([o.file], o.col, o.out_col, o.stairs)
+    lsb, span, dnl, bit_err, reversals = trim_figures(x, y)
+    return [(o.name + "_lsb_mv", 1e3 * lsb), (o.name + "_span_mv", 1e3 * span),
+            (o.name + "_dnl_lsb", dnl), (o.name + "_bit_err_lsb", bit_err),
+            (o.name + "_out_reversals", reversals)]
+
+
 def finite(s):
     v = float(s)
     if not math.isfinite(v):
@@ -455,6 +503,7 @@ def parser():
     d.add_argument("--x-col", required=True)
     d.add_argument("--y-col", required=True)
     d.add_argument("--gain-name", type=figure_name)
+    d.add_argument("--gain-prefix", type=figure_name, default="gain")
     d.add_argument("--windows", type=window_pair, nargs="+", metavar="T0:T1")
     d.add_argument("--stairs", type=stair, nargs="+", metavar="T0:DT:N")
     d.set_defaults(run=cmd_dclin)
@@ -502,7 +551,21 @@ def parser():
     m.add_argument("--scale", type=finite, default=1.0)
     m.set_defaults(run=cmd_mean)
 
-    for each in (g, d, w, v, m, s, f):
+    x = sub.add_parser("maxmean", help="largest trapezoid mean over several windows")
+    x.add_argument("file")
+    x.add_argument("--col", required=True)
+    x.add_argument("--windows", type=window_pair, nargs="+", required=True, metavar="T0:T1")
+    x.add_argument("--scale", type=finite, default=1.0)
+    x.set_defaults(run=cmd_maxmean)
+
+    r = sub.add_parser("trim", help="offset DAC through every code: step, DNL, bits")
+    r.add_argument("file")
+    r.add_argument("--col", required=True)
+    r.add_argument("--out-col", required=True)
+    r.add_argument("--stairs", type=stair, nargs="+", required=True, metavar="T0:DT:N")
+    r.set_defaults(run=cmd_trim)
+
+    for each in (g, d, w, v, m, s, f, x, r):
         each.add_argument("--name", type=figure_name, required=True)
     return p
 

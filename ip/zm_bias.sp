@@ -66,8 +66,9 @@ XMcs   vcasq ng  vss vss  sg13_hv_nmos w=40u  l=0.5u ng=4
 XMcd   vcasq enb vss vss  sg13_hv_nmos w=10u  l=0.45u
 Cw7   vcasq vss  20f
 
-* trim reference: a direct copy of iref (10 uA), not rsil-referenced
-XM3    it3  iref st3 vss  sg13_hv_nmos w=4u   l=1u
-XR3    st3  vss  vss      rppd w=1u l=189u
-XM3s   itrim enh it3 vss  sg13_hv_nmos w=2u   l=0.45u
+* trim reference: a direct copy of iref (40 uA), not rsil-referenced; 40 uA so that
+* the DAC's gate lines slew within about 15 ns of en
+XM3    it3  iref st3 vss  sg13_hv_nmos w=16u  l=1u  ng=4
+XR3    st3  vss  vss      rppd w=1u l=47.25u
+XM3s   itrim enh it3 vss  sg13_hv_nmos w=8u   l=0.45u ng=2
 .ends zm_bias

@@ -3,7 +3,7 @@
 *-------------------------------------------------------------
 * in (0/vdd12) -> out (0/vcc), non-inverting, no static current.
 * in=1: MN1 pulls x low, MP2 lifts y, out = NOT x = vcc.
-.subckt zm_lvlup in out vcc vdd12 vss
+.subckt zm_lvlup in out keep vcc vdd12 vss
 * input complement on vdd12 (1.2 V devices: gate sees only vdd12);
 * PMOS l=0.3u: a third of the leakage of l=0.13u at ff, 85 C (the NMOS leaks less at 0.13u)
 XMI1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -14,6 +14,9 @@ XMN2 y inb vss vss sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.6
 * cross-coupled PMOS: narrow (1/10 of the pull-downs), so these win at ss_cold, vdd12 = 1.08 V
 XMP1 x y vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 XMP2 y x vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.88u ps=1.88u
+* keeper: with keep at vcc, y is held low while vdd12 is absent, so out reads 0; it
+* draws about 3 uA only while in = 1, where MP2 holds y up
+XMK y keep vss vss sg13_hv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * output buffer at vcc: three stages, so x sees one small gate (x rises through the weak PMOS)
 XMN3 x1 x vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP3 x1 x vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -762,3 +762,13 @@ def test_dclin_garbled_stairs_are_refused(tmp_path, text):
         meas.main(["dclin", str(f), "--x-col", "vrf", "--y-col", "vif", "--name", "d",
                    "--stairs", text])
     assert e.value.code != 0
+
+
+def test_dclin_gain_prefix_renames_the_slopes(tmp_path, capsys):
+    x = np.linspace(-0.2, 0.2, 21)
+    a = write(tmp_path / "a.txt", ["vrf", "vif"], x, 4.9 * x)
+    rc, figs, _ = run(["dclin", a, "--x-col", "vrf", "--y-col", "vif", "--name", "dev",
+                       "--gain-prefix", "gain_untrimmed"], capsys)
+    assert rc == 0
+    assert figs["gain_untrimmed_0"] == pytest.approx(4.9, rel=1e-9)
+    assert "gain_0" not in figs

@@ -1,0 +1,35 @@
+* dclin_held.sp  test-mode DC transfer with the 27 C trim code held at -40 C and 85 C
+*
+* A part is trimmed once, at 27 C and 3.3 V (trim_search.inc), and keeps that code at
+* every temperature. This deck measures the trimmed transfer of the same sample at both
+* ends of the temperature range, at the corner's supply, with the staircase of dclin.sp.
+.include $ROOT/benches/dc_tester.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.include $ROOT/benches/trim_search.inc
+
+* the held code at -40 C, then at 85 C
+alterparam search = 0
+alterparam vdd = $vdd_text
+alterparam vdd12 = $vdd12_text
+alterparam trim_code = $code
+reset
+option temp = -40
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 1n 2760n 0 1n uic
+let vrf = v(rfp) - v(rfn)
+let vif = v(ifp) - v(ifn)
+wrdata dclin_cold.dat vrf vif
+
+reset
+option temp = 85
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 1n 2760n 0 1n uic
+let vrf = v(rfp) - v(rfn)
+let vif = v(ifp) - v(ifn)
+wrdata dclin_hot.dat vrf vif
+.endc
+.end

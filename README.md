@@ -67,9 +67,9 @@ four corners after the last change to those benches.
 | seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
 
 The test-mode DC transfer at typical, from the dclin bench of the same run, is drawn in
-docs/dclin_tt.png (made by docs/plot_dclin.py from the bench's data file).
+doc/dclin_tt.png (made by doc/plot_dclin.py from the bench's data file).
 
-![Test-mode DC transfer at tt](docs/dclin_tt.png)
+![Test-mode DC transfer at tt](doc/dclin_tt.png)
 
 The noise figure is an estimate from .noise with the LO held static in test mode,
 because ngspice has no periodic noise analysis. Other figures of the same run: DC gain
