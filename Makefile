@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks clean
+.PHONY: all sim test unit signoff pending blocks crossings clean
 
 all: test
 
@@ -33,6 +33,17 @@ CORNER ?= tt
 blocks:
 	for b in blk_lvlup blk_lolim blk_wcomp; do \
 	  $(SIGNOFF) sim benches/blocks.toml $$b --corner $(CORNER); done
+
+# range crossings, outside CI: each block's shortest bench at each crossing corner of
+# benches/crossings.toml; every log is kept, failures too
+CROSSINGS ?= ss_cold_hv ff_hot_lv rwcs_ff_cold rwcs_ff_hot rbcs_ss_cold rbcs_ss_hot
+CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain dclin function
+crossings:
+	mkdir -p build/crossings
+	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 \
+	    > build/crossings/$$b.$$c.log 2>&1 || echo "failed: $$b at $$c" >> build/crossings/failed.txt; \
+	  tail -n 3 build/crossings/$$b.$$c.log; done; done
 
 clean:
 	rm -rf build

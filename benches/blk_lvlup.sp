@@ -7,7 +7,7 @@ V12 vdd12 0 {vdd12}
 * 1.2 V logic edge through 100 ohm, 200 ps edges
 Vin src 0 pulse(0 {vdd12} 5n 200p 200p 20n 40n)
 Rs src in 100
-X1 in out 0 vcc vdd12 0 zm_lvlup
+X1 in out vcc vcc vdd12 0 zm_lvlup
 * load: 50 fF of wire plus three HV inverter inputs
 Cl out 0 50f
 Vcl vcl 0 {vdd}      $ load supply, kept out of the leakage

@@ -6,16 +6,16 @@
 
 * control levels, 1.2 V to vcc; en's shifter reads 0 without vdd12, and every other
 * control acts only through enh (test mode is gated by it)
-XLen  en     enh     vcc  vcc vdd12 vss zm_lvlup
-XLtm  tm     tmr     vss  vcc vdd12 vss zm_lvlup
-XLpol pol    polh    vss  vcc vdd12 vss zm_lvlup
-XLstb strobe strobeh vss  vcc vdd12 vss zm_lvlup
-XLt5  trim5  trimh5  vss  vcc vdd12 vss zm_lvlup
-XLt4  trim4  trimh4  vss  vcc vdd12 vss zm_lvlup
-XLt3  trim3  trimh3  vss  vcc vdd12 vss zm_lvlup
-XLt2  trim2  trimh2  vss  vcc vdd12 vss zm_lvlup
-XLt1  trim1  trimh1  vss  vcc vdd12 vss zm_lvlup
-XLt0  trim0  trimh0  vss  vcc vdd12 vss zm_lvlup
+XLen  en     enh     vss  vcc vdd12 vss zm_lvlup
+XLtm  tm     tmr     vcc  vcc vdd12 vss zm_lvlup
+XLpol pol    polh    vcc  vcc vdd12 vss zm_lvlup
+XLstb strobe strobeh vcc  vcc vdd12 vss zm_lvlup
+XLt5  trim5  trimh5  vcc  vcc vdd12 vss zm_lvlup
+XLt4  trim4  trimh4  vcc  vcc vdd12 vss zm_lvlup
+XLt3  trim3  trimh3  vcc  vcc vdd12 vss zm_lvlup
+XLt2  trim2  trimh2  vcc  vcc vdd12 vss zm_lvlup
+XLt1  trim1  trimh1  vcc  vcc vdd12 vss zm_lvlup
+XLt0  trim0  trimh0  vcc  vcc vdd12 vss zm_lvlup
 
 Xctl  tmr enh tmh vcc vss zm_ctl
 

@@ -14,9 +14,9 @@ XMN2 y inb vss vss sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.6
 * cross-coupled PMOS: narrow (1/10 of the pull-downs), so these win at ss_cold, vdd12 = 1.08 V
 XMP1 x y vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 XMP2 y x vcc vcc sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.88u ps=1.88u
-* keeper: with keep at vcc, y is held low while vdd12 is absent, so out reads 0; it
-* draws about 3 uA only while in = 1, where MP2 holds y up
-XMK y keep vss vss sg13_hv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* keeper: with keep at vss it lifts x while vdd12 is absent, so out reads 0 (x low is
+* held by nothing then); it draws a few uA only while in = 1, against MN1
+XMK x keep vcc vcc sg13_hv_pmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * output buffer at vcc: three stages, so x sees one small gate (x rises through the weak PMOS)
 XMN3 x1 x vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP3 x1 x vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
