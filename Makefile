@@ -2,9 +2,11 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks clean
+.PHONY: all sim test unit signoff pending blocks layout clean
 
 all: test
 
@@ -20,7 +22,16 @@ unit:
 # everything CI runs: unit tests, then sign-off of each configuration
 test: unit signoff pending
 
-signoff:
+# drawn core: GDS from the kit's PCells (never committed) and its picture
+layout: build/gds/zm_core.gds doc/zm_core_layout.png
+
+build/gds/zm_core.gds: layout/zm_core.py
+	$(PYTHON_EXE) layout/zm_core.py $@
+
+doc/zm_core_layout.png: build/gds/zm_core.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+signoff: layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -44,15 +44,4 @@ XQ4   qp   loqn cb   vss  npn13G2 Nx=2
 XRLp  vcc  ifnp vss       rsil w=2u l=191.7u
 XRLn  vcc  ifnn vss       rsil w=2u l=191.7u
 
-* estimated wire loads until the layout is extracted
-Cw1   e5   vss  15f
-Cw2   e6   vss  15f
-Cw3   emid vss  20f
-Cw4   dxp  vss  25f
-Cw5   dxn  vss  25f
-Cw6   tail vss  40f
-Cw7   ca   vss  25f
-Cw8   cb   vss  25f
-Cw9   qp   vss  20f
-Cw10  qn   vss  20f
 .ends zm_core
