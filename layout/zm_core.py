@@ -3,21 +3,23 @@
 # ---------------------------------------------------------------------------
 """Draws zm_core (ip/zm_core.sp) into a GDS: run with $PYTHON_EXE zm_core.py OUT.gds.
 
-Floorplan, bottom to top (y up, um):
-  bottom channel   rfp rfn e5 e6, substrate tie
-  converter row    Q5a Q6a Q6b Q5b                         (C up)
-  channel          dxp dxn | tie | vls ca cb
-  row B2           Q8c Q10c Q7c Q9c Q9d Q7d Q10d Q8d       (mirrored: C down)
-  middle channel   xp xn dxp dxn tail, shared by B1 and B2
-  row B1           Q7a Q9a Q8a Q10a Q10b Q8b Q9b Q7b       (C up)
-  channel          vls ca cb loqp loqn
-  quad row         Q1 Q2 Q4 Q3                             (C up)
-  top channel      qp qn
-  RL bank          D RLn RLp D, horizontal
+Floorplan, bottom to top (y up, um); tracks listed bottom-up:
+  tie, bottom channel  e5 rfp rfn e6
+  converter row        Q5a Q6a Q6b Q5b                         (C up)
+  channel              dxn dxp | tie | ca vls cb
+  row B2               Q8c Q10c Q7c Q9c Q9d Q7d Q10d Q8d       (mirrored: C down)
+  tie, middle channel  xp dxp tail dxn xn, shared by B1 and B2
+  row B1               Q7a Q9a Q8a Q10a Q10b Q8b Q9b Q7b       (C up)
+  channel, tie         loqp ca vls cb loqn
+  quad row, tie        Q1 Q2 Q4 Q3                             (C up)
+  top channel          qn qp
+  RL bank              D RLn RLp D, horizontal
 The RY bank D RYa RYb D stands right of the array. Every device pin goes on a
 Metal2 stub to a Metal3 track in the channel beside it; nets in two channels
-are joined by Metal4 spines at the left. Substrate ties (ptap1) run along every
-channel on a Metal1 vss spine, so no N+ is farther than about 8 um from a tie.
+are joined by Metal4 spines at the left. Each differential pair's tracks have
+like neighbours (p and n mirrored about a quiet middle track), which holds their
+wiring capacitance within 1.5 fF of each other. Substrate ties (ptap1) run along
+the channels on a Metal1 vss spine, so no N+ is farther than about 8 um from one.
 """
 import os
 import sys
@@ -153,19 +155,19 @@ def tie(y):
 # ---- floorplan, bottom to top -------------------------------------------------
 y = 0.0
 y = tie(y)
-y = channel("bot", y, ["e6", "e5", "rfn", "rfp"]) + GAP
+y = channel("bot", y, ["e5", "rfp", "rfn", "e6"]) + GAP
 conv_y = y - NPN_LO
 y = conv_y + NPN_HI + GAP
 y = channel("cb2", y, ["dxn", "dxp"]) + GAP / 2
 y = tie(y)
-y = channel("b2c", y, ["cb", "ca", "vls"]) + GAP
+y = channel("b2c", y, ["ca", "vls", "cb"]) + GAP
 b2_y = y + NPN_HI              # mirrored: outline reaches 3.78 below
 y = b2_y - NPN_LO + GAP
 y = tie(y)
-y = channel("mid", y, ["tail", "xn", "xp", "dxn", "dxp"]) + GAP
+y = channel("mid", y, ["xp", "dxp", "tail", "dxn", "xn"]) + GAP
 b1_y = y - NPN_LO
 y = b1_y + NPN_HI + GAP
-y = channel("b1q", y, ["vls", "cb", "ca", "loqn", "loqp"]) + GAP / 2
+y = channel("b1q", y, ["loqp", "ca", "vls", "cb", "loqn"]) + GAP / 2
 y = tie(y)
 y += GAP / 2
 quad_y = y - NPN_LO
@@ -214,7 +216,7 @@ def connect(devices, below, above, offsets_wide, offsets_narrow):
         c_up = d.c.center().y > d.cy
         for pin in ("C", "B", "E"):
             if pin == "B" and d.nets["B"] == d.nets["C"]:
-                continue                                # diode: strapped below
+                continue                                # diode: B strapped to C below
             ch = (above if c_up else below) if pin == "C" else (below if c_up else above)
             x = d.cx + off[pin]
             strip = {"C": d.c, "B": d.b, "E": d.e}[pin]
@@ -304,7 +306,9 @@ h1, h2 = ry[1][1], ry[2][1]
 box(M1, h1.left, h1.bottom, h2.right, h2.top)
 label(M1, "emid", (h1.right + h2.left) / 2, h1.center().y)
 
-# RL: loads, horizontal across the top, D RLn RLp D; vcc at the left ends.
+# RL: loads, D RLn RLp D as the RY bank, so the two IF loads match; horizontal
+# across the top, since 191.7 um straight is longer than the array is tall (a bend
+# would read w longer per bend in LVS); vcc at the left ends.
 RL_L = 191.7
 RL_X0 = tie_l + 3.5
 RL_Y0 = y + 2.0 + 2.0          # top edge of the lowest body

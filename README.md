@@ -76,6 +76,29 @@ because ngspice has no periodic noise analysis. Other figures of the same run: D
 4.94 at tt (4.69 at ss_hot, 5.12 at ss_cold, tmgain), test-mode tail sink at 0.31 V and
 converter mid-tail at 0.20 V at ss_cold (dclin).
 
+### Drawn core
+
+zm_core (converter pair, split RY, tanh^-1 diodes, lower pair, quad, RL loads) is drawn
+by layout/zm_core.py from the kit's KLayout PCells (`make layout`; the GDS is built, never
+committed) and is 195.8 x 74.7 um (14613 um2). The diodes and the lower pair share one
+2 x 8 common-centroid array; the converter pair and the quad are ABBA rows; RY and RL
+are each a pair between two dummies tied to vss. signoff/core.toml (kind analog) finds
+no DRC violation and an LVS match of 28 devices and 17 ports, and holds the cell alone
+to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal bias and
+LO-level stand-ins, extracted, capacitance only):
+
+| corner | core_dclin.dev_pct_fs | limit |
+|---|---|---|
+| tt, 3.3 V, 27 C | 0.046 % | <= 1 % |
+| ss_cold, 3.0 V, -40 C | 0.032 % | <= 1 % |
+| ff_cold, 3.6 V, -40 C | 0.245 % | <= 1 % |
+
+signoff/zanda_mixer.toml now simulates the extracted core inside the whole mixer. At tt
+(`signoff sim`, no mismatch): dclin 0.658 % on the extracted core against 0.658 % on the
+schematic with estimated wire loads; gain 9.64 dB against 9.69 dB.
+
+![zm_core layout](doc/zm_core_layout.png)
+
 ## 3. Pins
 
 The top subcircuit's pins are given in the following table.
@@ -118,5 +141,6 @@ expect about three times the wall time.
 | benches/function_stim.py | writes benches/function_stim.inc, the test-mode schedule of the function bench |
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests of meas.py; tests/faults/ holds the planted faults |
+| layout/ | zm_core.py draws the core from the kit's PCells; plot.py draws doc/zm_core_layout.png |
 | docs/ | review table, design notes, the DC-transfer plot and its script (needs matplotlib) |
 | doc/design_review.rst | the plan's review cases and where each is covered |
