@@ -2,19 +2,23 @@
 *
 * ngspice has no periodic noise analysis, so this is an estimate: the LO is held
 * static in test mode at each polarity, the noise at 10 MHz is referred to the
-* differential source, and F = total output noise / output noise of the two 50 ohm
-* source resistors. The worse polarity is printed. At -40 C the operating point can
-* settle in a wrong state without an error, so a polarity's figure is printed only if
-* its small-signal gain at 10 MHz is within 30 % of the design's DC gain (4.9).
+* differential source of 50 ohm (25 ohm a side, the impedance that the conversion gain
+* and IIP3 are referred to), and F = total output noise / output noise of the two
+* source resistors. The worse polarity is printed. Left out: noise that the switching
+* quad folds from the LO harmonics and from the image band, the limiter's noise on the
+* switching instants, and the duty cycle of each quad device (a static LO puts the
+* whole tail on one side). At -40 C the operating point can settle in a wrong state
+* without an error, so a polarity's figure is printed only if its small-signal gain at
+* 10 MHz is within 30 % of the design's DC gain (4.9).
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/ctl_test.inc
 
-* one noiseless input split by controlled sources, 50 ohm a side
+* one noiseless input split by controlled sources, 25 ohm a side
 Vd    vd    0 dc 0 ac 1
 Erfp  srp   rfcm vd 0 0.5
-Rsp   srp   rfp 50
+Rsp   srp   rfp 25
 Erfn  srn   rfcm vd 0 -0.5
-Rsn   srn   rfn 50
+Rsn   srn   rfn 25
 
 .control
 set num_threads=1
