@@ -19,7 +19,7 @@ Rsn   rfcm  rfn 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(xdut.xp) v(xdut.xn)
-tran 1n 1700n 0 1n uic
+tran 1n 1070n 0 1n uic
 let vif = v(ifp) - v(ifn)
 let vtrim = v(xdut.xp) - v(xdut.xn)
 set wr_singlescale

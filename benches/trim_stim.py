@@ -11,7 +11,7 @@ the supplies in the first nanosecond like every other logic source.
 
 BITS = 6
 T0 = 100e-9          # first code, after the wake
-STEP = 25e-9         # one code
+STEP = 15e-9         # one code
 EDGE = 0.2e-9        # logic edges
 
 
