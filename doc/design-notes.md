@@ -116,6 +116,48 @@ These were met on the block benches (benches/blocks.toml, `make blocks`).
     The tone measurement also requires 20 points a period, where linear resampling loses
     0.07 dB at most.
 
+## 5. Trim and power-down controls
+
+32. **The trim DAC was dead (review V11; trim bench, tt).** zm_conv's port itrim reached
+    no device: the DAC's reference diode had an inner name, so it carried no current and
+    every unit was off, and every "mid code" figure before was an untrimmed part. Fix: the
+    diode's drain is the port (now in zm_trim); the trim bench steps every code, and a
+    planted fault (trim_reference_open) repeats the slip and must fail trim_reach.
+33. **The trim settled 110-150 ns after en (trim bench, tt: codes 0 and 1, read 124 and
+    149 ns after power-up, 1.7 mV short of their value).** 10 uA slewed about 1.3 pF of
+    unit gates 2 um long. Fix: a 40 uA reference copy of iref and units 1 um long
+    (1u/1u PMOS, 0.5u/1u NMOS); code 0 now reads its value at 124 ns and the DNL under
+    mismatch stays below 0.5 LSB (trim, tt, 10 samples).
+34. **The trim reached only +-15.5 mV (review V4).** Fix: a sixth bit (pin trim5), 1 mV a
+    code at the lower-pair bases, +-31.5 mV. The codes found in 10 mismatch samples at tt
+    spread with a sigma of 2.35 codes (dclin), so the range is about 13 sigma either side
+    at tt and the row trim_reach holds at least 27 mV (4.5 x 3 mV either side) at every
+    corner; the least, 43.9 mV, is at ff_cold (trim bench), where rsil is lowest.
+35. **With the trim alive the nominal DC linearity read 0.64 % instead of 0.46 % (dclin,
+    tt).** The mid code leaves a 0.5 mV step at the lower-pair bases, a bow of 5 mV at the
+    IF pins and about 0.17 % of full scale. Not a fault of the trim: it is the residual of
+    a 1 mV step, which the search leaves at half a step at most. A 0.5 mV step would have
+    halved it, at the cost of the reach at ff_cold (22 mV against 27 mV).
+36. **Power-down current of 10.6-12.2 mA with vdd12 absent (ipd, tt, ss_hot and ff_cold
+    at 85 C, 3.6 V; review V5).** The en level shifter's cross-coupled pair powers up in
+    either state when vdd12 is absent, and read 1: the whole mixer woke. A weak NMOS on y
+    was the first try and lost to MP2, which holds y high at full strength once the latch
+    has chosen. Fix: a 1u/5u PMOS keeper on x, on the en shifter only (port keep at vss):
+    x low is held by nothing without vdd12, so the keeper lifts it and out reads 0. It
+    draws a few uA against MN1 while en is high. 0.017 uA at tt, 85 C, 3.6 V.
+37. **Test mode acted in power-down (review V3).** tmh reached the comparator and the
+    limiter's steering with en low, so the comparator's attenuators joined the IF outputs
+    (resting at vcc) to the threshold pins. Fix: zm_ctl gates tm with en, so every control
+    acts through enh; ipd now prints the worst of three states (vdd12 absent; controls
+    low; tm, pol, strobe and every trim bit high), 0.012-0.017 uA at tt, 85 C, 3.6 V.
+38. **Noise estimate 27.0 dB at tt against a 50 ohm differential source (noise, tt and
+    ss_cold; stretch row, one attempt).** .noise at ss_cold names the core's HBTs (about
+    62 %, shot noise of the converter, diodes and lower pair), the trim DAC's units and
+    R_t (about 23 %: they sit at the lower-pair bases) and the cascodes (3 %). With the LO
+    static, noise at 10 MHz at the lower pair reaches the IF pins directly, which a
+    switching quad would move to the LO's harmonics, so the estimate over-counts the trim
+    and R_t. The cold corners now converge and give a figure (26.8 dB at ss_cold).
+
 ## 5. Open
 
 29. **Limiter VCE of 2.58 V on wake (vce, ff_cold at -40 C, 3.6 V).** The stage-1 tops
