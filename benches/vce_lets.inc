@@ -22,3 +22,5 @@ let q1   = v(xdut.qp)   - v(xdut.xcore.ca)
 let q2   = v(xdut.qn)   - v(xdut.xcore.ca)
 let q3   = v(xdut.qn)   - v(xdut.xcore.cb)
 let q4   = v(xdut.qp)   - v(xdut.xcore.cb)
+* rfcm clamp
+let qcl  = v(xdut.vls)        - v(rfcm)

@@ -18,7 +18,8 @@ let a1 = q1*act
 let a2 = q2*act
 let a3 = q3*act
 let a4 = q4*act
-wrdata vce_tran_active.dat a5p a5n a7p a7n arep a11 a12 a13 a14 al1n al1p al2n al2p a9 a10 a1 a2 a3 a4
+let acl = qcl*act
+wrdata vce_tran_active.dat a5p a5n a7p a7n arep a11 a12 a13 a14 al1n al1p al2n al2p a9 a10 a1 a2 a3 a4 acl
 let p5p = q5p*pd
 let p5n = q5n*pd
 let p7p = q7p*pd
@@ -38,4 +39,5 @@ let p1 = q1*pd
 let p2 = q2*pd
 let p3 = q3*pd
 let p4 = q4*pd
-wrdata vce_tran_pd.dat p5p p5n p7p p7n prep p11 p12 p13 p14 pl1n pl1p pl2n pl2p p9 p10 p1 p2 p3 p4
+let pcl = qcl*pd
+wrdata vce_tran_pd.dat p5p p5n p7p p7n prep p11 p12 p13 p14 pl1n pl1p pl2n pl2p p9 p10 p1 p2 p3 p4 pcl

@@ -25,6 +25,7 @@ Xcore rfp rfn dxp dxn emid vls xp xn tail loqp loqn qp qn ifnp ifnn vcc vss zm_c
 Xcasc qp qn ifnp ifnn vcasq vbp vcc vss zm_casc
 Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
 Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
+Xpdc  tail emid qp qn rfcm enh vcc vss zm_pdc
 
 * test-mode window comparator
 Xcmp  ifp ifn thhp thhn thlp thln polh strobeh tmh tcmp above below vcc vdd12 vss zm_wcomp

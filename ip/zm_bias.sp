@@ -60,11 +60,27 @@ XMvbs  vbp  enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
 Cw6   vbp  vss  20f
 
 * cascode gate: flat drop of 0.25 mA across rsil
-XMch   hc   enb  vcc vcc  sg13_hv_pmos w=40u  l=0.45u ng=4
+XMch   hc   enbc vcc vcc  sg13_hv_pmos w=40u  l=0.45u ng=4
 XRc    hc   vcasq vss     rsil w=0.5u l=148u
 XMcs   vcasq ng  vss vss  sg13_hv_nmos w=40u  l=0.5u ng=4
-XMcd   vcasq enb vss vss  sg13_hv_nmos w=10u  l=0.45u
+XMcd   vcasq enbc vss vss sg13_hv_nmos w=10u  l=0.45u
+* 2 kohm x 3.3 pF: the cascodes open over about 7 ns, so the quad's collectors charge
+* slowly and the IF nodes (no common-mode capacitor) do not dip on wake
+XCcq   vcasq vss          cap_cmim w=40u l=40u
 Cw7   vcasq vss  20f
+
+* cascode gate enable: enbc = nand(enh, enh delayed by about 3 ns), with the same delay
+* as the LO tops in zm_lolim, because an open cascode over a quad that is still off lifts
+* its collectors about 2 V above its emitters. On power-down enbc rises with enh alone.
+XMcn1  enbc enh  enc vss  sg13_hv_nmos w=4u   l=0.45u
+XMcn2  enc  endc vss vss  sg13_hv_nmos w=4u   l=0.45u
+XMcp1  enbc enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
+XMcp2  enbc endc vcc vcc  sg13_hv_pmos w=2u   l=0.45u
+XRcd   enh  endc vss      rppd w=0.5u l=77u
+XCcd   endc vss           cap_cmim w=8u l=8u
+XMcz   endc enb  vss vss  sg13_hv_nmos w=2u   l=0.45u
+Cw8   enbc vss  10f
+Cw9   enc  vss  2f
 
 * trim reference: a direct copy of iref (10 uA), not rsil-referenced
 XM3    it3  iref st3 vss  sg13_hv_nmos w=4u   l=1u

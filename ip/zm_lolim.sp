@@ -4,8 +4,18 @@
 .subckt zm_lolim lop lon loqp loqn t1 t2 tmh polh enh vcc vss
 
 *---- control logic (sg13_hv, vcc level) ----------------------
-* enb drives 360 um of header gate (about 0.8 pF) and must open the headers within 0.3 ns
-XMEN  enb  enh  vss  vss  sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p  as=6.8p  pd=20.76u ps=41.36u
+* enb = nand(enh, end), end = enh delayed by about 3 ns: on wake the headers open after
+* the bias sinks draw their current, so the tops never overshoot towards vcc; on power-down
+* enb rises with enh alone. It drives 360 um of header gate (about 0.8 pF) and must shut
+* the headers within 0.3 ns.
+XMEN  enb  enh  enr  vss  sg13_hv_nmos w=40u l=0.45u ng=4
+XMEM  enr  end  vss  vss  sg13_hv_nmos w=40u l=0.45u ng=4
+XMEQ  enb  end  vcc  vcc  sg13_hv_pmos w=4u  l=0.45u
+XRDL  enh  end  vss  rppd w=0.5u l=77u
+XCDL  end  vss  cap_cmim w=8u l=8u
+XMDX  enx  enh  vss  vss  sg13_hv_nmos w=1u  l=0.45u
+XMDY  enx  enh  vcc  vcc  sg13_hv_pmos w=1u  l=0.45u
+XMDZ  end  enx  vss  vss  sg13_hv_nmos w=2u  l=0.45u
 XMEP  enb  enh  vcc  vcc  sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p  as=10.6p pd=41.52u ps=62.12u
 XMPN  polb polh vss  vss  sg13_hv_nmos w=1u  l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u
 XMPP  polb polh vcc  vcc  sg13_hv_pmos w=2u  l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
@@ -62,16 +72,21 @@ XQ1   o1n  lop  t1   vss  npn13G2 Nx=1
 XQ2   o1p  lon  t1   vss  npn13G2 Nx=1
 
 *---- test-mode steering pair ---------------------------------
-* Off bases sit halfway between hs and t1 (VCB below 0.5 V); the selected base is switched to hs.
+* Off bases hang from top1 at 0.3 of the way down to t1, so the pair holds t1 within
+* VBE/0.7 of top1 (1.3 V at -40 C) while the input bias still charges the LO coupling
+* capacitors on wake, and leaks a few % of the tail at 85 C while the LO runs.
+* The divider is compensated (Ca/Cb = Rb/Ra), so it holds on fast edges of top1 too;
+* its 70 fF also hold the switch's gate kick on the base. The selected base goes to hs.
 XQ3   o1n  sp   t1   vss  npn13G2 Nx=1
 XQ4   o1p  sn   t1   vss  npn13G2 Nx=1
-XRSP  hs   sp   vss  rppd w=0.5u l=97u
-XRDP  sp   t1   vss  rppd w=0.5u l=97u
-XRSN  hs   sn   vss  rppd w=0.5u l=97u
-XRDN  sn   t1   vss  rppd w=0.5u l=97u
-* The caps hold the switch's gate kick on the 25 kohm base nodes to about 0.1 V.
-XCSP  sp   vss  cap_cmim w=7u l=7u
-XCSN  sn   vss  cap_cmim w=7u l=7u
+XRSP  top1 sp   vss  rppd w=0.5u l=29u
+XRDP  sp   t1   vss  rppd w=0.5u l=67u
+XRSN  top1 sn   vss  rppd w=0.5u l=29u
+XRDN  sn   t1   vss  rppd w=0.5u l=67u
+XCSP  top1 sp   cap_cmim w=6u l=6u
+XCDP  sp   t1   cap_cmim w=4u l=4u
+XCSN  top1 sn   cap_cmim w=6u l=6u
+XCDN  sn   t1   cap_cmim w=4u l=4u
 XMSP  sp   gsp  hs   vcc  sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
 XMSN  sn   gsn  hs   vcc  sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
 

@@ -3,9 +3,10 @@
 *-------------------------------------------------------------------------------
 .subckt zm_rfcm rfp rfn rfcm vls enh vcc vss
 
-* enable complement
-XMIe  enb  enh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
-XMIen enb  enh  vss  vss  sg13_hv_nmos w=1u   l=0.45u
+* enable complement; it shuts the 200u header within a nanosecond of en falling,
+* before the sinks stop, so vls cannot rise towards vcc on the way down
+XMIe  enb  enh  vcc  vcc  sg13_hv_pmos w=20u  l=0.45u ng=2
+XMIen enb  enh  vss  vss  sg13_hv_nmos w=10u  l=0.45u
 
 * diode top: 2 mA across 520 ohm rsil gives vcc - 1.04 V, flat
 XMls  vlsh enb  vcc  vcc  sg13_hv_pmos w=200u l=0.45u ng=20
@@ -13,8 +14,14 @@ XRls  vlsh vls  vss       rsil w=2u l=148.7u
 XCls  vls  vss            cap_cmim w=30u l=30u
 Cw1   vls  vss  30f
 
-* power-down: vls follows the RF common mode, so the diodes carry no VCE
+* diode tops wait for rfcm: vls stays within a VBE of rfcm, so the converter's VCE
+* stays near VBE while a board load on the pin charges; the clamp's current charges it.
+* Active, the clamp sits 0.25 V below its own VBE (nA).
+XQcl  vls  vls  rfcm vss  npn13G2 Nx=2
+
+* power-down: vls follows the RF common mode down to 0, so the diodes carry no VCE
 XMlf  vls  enh  rfcm vcc  sg13_hv_pmos w=4u   l=0.45u
+XMlg  vls  enb  rfcm vss  sg13_hv_nmos w=4u   l=0.45u
 
 * rfcm replica: 0.79 V flat drop at 0.25 mA plus one diode at the diodes' density = xp + 0.25 V;
 * a small rfcm capacitor, so rfcm rises with the diode tops on wake (converter VCE)
