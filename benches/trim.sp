@@ -1,7 +1,8 @@
 * trim.sp  offset trim stepped through every code in test mode, no RF
 *
 * The trim voltage (xp - xn at the lower-pair bases) and the IF output are read at the
-* end of each 25 ns code; the codes come from trim_stim.inc.
+* end of each 15 ns code; the codes come from trim_stim.inc. Code 0 is held from
+* power-up, so the trim voltage's settling after en (to half an LSB) is read too.
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/trim_stim.inc
 .include $ROOT/benches/idle_th.inc
