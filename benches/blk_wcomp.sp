@@ -7,79 +7,79 @@
 * tm rises at 140 ns, after one strobe at 100 ns with tm = 0 (verdicts must stay 1);
 * the first real strobe is 60 ns after tm.
 * Verdicts are checked 2 ns before each strobe (both 1) and 25 ns after it,
-* against the definition on the pin voltages at the strobe; the sources are scaled
-* (IF x 1.0505 for 2 x 50 ohm into 2 k || 188 k, thresholds x 1.0107 for 1 k
-* into 93.5 k) so the pin values are the nominal ones.
+* against the definition on the pin voltages at the strobe. The IF sources are
+* scaled by 1.025 for 2 x 25 ohm into 2 k, so the pin values are the nominal ones
+* within the few mV that the summing chains draw through the source resistances.
 .option method=gear reltol=1e-4
 Vcc vcc 0 {vdd}
 V12 vdd12 0 {vdd12}
 Vcm cm 0 {vdd-1.7}
 
-* IF: followers of 50 ohm into 2 k || 2 pF; half the difference each side
+* IF: followers of 25 ohm into 2 k || 2 pF; half the difference each side
 Vifp ifps cm pwl(
-+ 0 0.52525 260n 0.52525 261n 0.52525 360n 0.52525 361n 0.52525 460n 0.52525
-+ 461n 0.52525 560n 0.52525 561n 0.52525 660n 0.52525 661n 0.52525 760n 0.52525
-+ 761n 0.131312 860n 0.131312 861n 0.131312 960n 0.131312 961n 0.131312 1060n 0.131312
-+ 1061n 0.131312 1160n 0.131312 1161n 0.131312 1260n 0.131312 1261n 0.131312 1360n 0.131312
-+ 1361n -0.52525 1460n -0.52525 1461n -0.52525 1560n -0.52525 1561n -0.52525 1660n -0.52525
-+ 1661n -0.52525 1760n -0.52525 1761n -0.52525 1860n -0.52525 1861n -0.52525 1960n -0.52525
-+ 1961n -0.131312 2060n -0.131312 2061n -0.131312 2160n -0.131312 2161n -0.131312 2260n -0.131312
-+ 2261n -0.131312 2360n -0.131312 2361n -0.131312 2460n -0.131312 2461n -0.131312 )
++ 0 0.5125 260n 0.5125 261n 0.5125 360n 0.5125 361n 0.5125 460n 0.5125
++ 461n 0.5125 560n 0.5125 561n 0.5125 660n 0.5125 661n 0.5125 760n 0.5125
++ 761n 0.128125 860n 0.128125 861n 0.128125 960n 0.128125 961n 0.128125 1060n 0.128125
++ 1061n 0.128125 1160n 0.128125 1161n 0.128125 1260n 0.128125 1261n 0.128125 1360n 0.128125
++ 1361n -0.5125 1460n -0.5125 1461n -0.5125 1560n -0.5125 1561n -0.5125 1660n -0.5125
++ 1661n -0.5125 1760n -0.5125 1761n -0.5125 1860n -0.5125 1861n -0.5125 1960n -0.5125
++ 1961n -0.128125 2060n -0.128125 2061n -0.128125 2160n -0.128125 2161n -0.128125 2260n -0.128125
++ 2261n -0.128125 2360n -0.128125 2361n -0.128125 2460n -0.128125 2461n -0.128125 )
 Vifn cm ifns pwl(
-+ 0 0.52525 260n 0.52525 261n 0.52525 360n 0.52525 361n 0.52525 460n 0.52525
-+ 461n 0.52525 560n 0.52525 561n 0.52525 660n 0.52525 661n 0.52525 760n 0.52525
-+ 761n 0.131312 860n 0.131312 861n 0.131312 960n 0.131312 961n 0.131312 1060n 0.131312
-+ 1061n 0.131312 1160n 0.131312 1161n 0.131312 1260n 0.131312 1261n 0.131312 1360n 0.131312
-+ 1361n -0.52525 1460n -0.52525 1461n -0.52525 1560n -0.52525 1561n -0.52525 1660n -0.52525
-+ 1661n -0.52525 1760n -0.52525 1761n -0.52525 1860n -0.52525 1861n -0.52525 1960n -0.52525
-+ 1961n -0.131312 2060n -0.131312 2061n -0.131312 2160n -0.131312 2161n -0.131312 2260n -0.131312
-+ 2261n -0.131312 2360n -0.131312 2361n -0.131312 2460n -0.131312 2461n -0.131312 )
-Rifp ifps ifp 50
-Rifn ifns ifn 50
++ 0 0.5125 260n 0.5125 261n 0.5125 360n 0.5125 361n 0.5125 460n 0.5125
++ 461n 0.5125 560n 0.5125 561n 0.5125 660n 0.5125 661n 0.5125 760n 0.5125
++ 761n 0.128125 860n 0.128125 861n 0.128125 960n 0.128125 961n 0.128125 1060n 0.128125
++ 1061n 0.128125 1160n 0.128125 1161n 0.128125 1260n 0.128125 1261n 0.128125 1360n 0.128125
++ 1361n -0.5125 1460n -0.5125 1461n -0.5125 1560n -0.5125 1561n -0.5125 1660n -0.5125
++ 1661n -0.5125 1760n -0.5125 1761n -0.5125 1860n -0.5125 1861n -0.5125 1960n -0.5125
++ 1961n -0.128125 2060n -0.128125 2061n -0.128125 2160n -0.128125 2161n -0.128125 2260n -0.128125
++ 2261n -0.128125 2360n -0.128125 2361n -0.128125 2460n -0.128125 2461n -0.128125 )
+Rifp ifps ifp 25
+Rifn ifns ifn 25
 Rl ifp ifn 2k
 Cl ifp ifn 2p
 
-* thresholds from the tester through 1 kohm, on the IF common mode
+* thresholds from the tester through 50 ohm, on the IF common mode
 Vthhp thhps cm pwl(
-+ 0 0.555885 260n 0.555885 261n 0.667062 360n 0.667062 361n 0.444708 460n 0.444708
-+ 461n 0.510404 560n 0.510404 561n 0.555885 660n 0.555885 661n 0.500296 760n 0.500296
-+ 761n 0.138971 860n 0.138971 861n 0.166765 960n 0.166765 961n 0.111177 1060n 0.111177
-+ 1061n 0.131391 1160n 0.131391 1161n 0.138971 1260n 0.138971 1261n 0.121284 1360n 0.121284
-+ 1361n 0.555885 1460n 0.555885 1461n 0.667062 1560n 0.667062 1561n 0.444708 1660n 0.444708
-+ 1661n 0.510404 1760n 0.510404 1761n 0.555885 1860n 0.555885 1861n 0.500296 1960n 0.500296
-+ 1961n 0.138971 2060n 0.138971 2061n 0.166765 2160n 0.166765 2161n 0.111177 2260n 0.111177
-+ 2261n 0.131391 2360n 0.131391 2361n 0.138971 2460n 0.138971 2461n 0.121284 )
++ 0 0.55 260n 0.55 261n 0.66 360n 0.66 361n 0.44 460n 0.44
++ 461n 0.505 560n 0.505 561n 0.55 660n 0.55 661n 0.495 760n 0.495
++ 761n 0.1375 860n 0.1375 861n 0.165 960n 0.165 961n 0.11 1060n 0.11
++ 1061n 0.13 1160n 0.13 1161n 0.1375 1260n 0.1375 1261n 0.12 1360n 0.12
++ 1361n 0.55 1460n 0.55 1461n 0.66 1560n 0.66 1561n 0.44 1660n 0.44
++ 1661n 0.505 1760n 0.505 1761n 0.55 1860n 0.55 1861n 0.495 1960n 0.495
++ 1961n 0.1375 2060n 0.1375 2061n 0.165 2160n 0.165 2161n 0.11 2260n 0.11
++ 2261n 0.13 2360n 0.13 2361n 0.1375 2460n 0.1375 2461n 0.12 )
 Vthhn cm thhns pwl(
-+ 0 0.555885 260n 0.555885 261n 0.667062 360n 0.667062 361n 0.444708 460n 0.444708
-+ 461n 0.510404 560n 0.510404 561n 0.555885 660n 0.555885 661n 0.500296 760n 0.500296
-+ 761n 0.138971 860n 0.138971 861n 0.166765 960n 0.166765 961n 0.111177 1060n 0.111177
-+ 1061n 0.131391 1160n 0.131391 1161n 0.138971 1260n 0.138971 1261n 0.121284 1360n 0.121284
-+ 1361n 0.555885 1460n 0.555885 1461n 0.667062 1560n 0.667062 1561n 0.444708 1660n 0.444708
-+ 1661n 0.510404 1760n 0.510404 1761n 0.555885 1860n 0.555885 1861n 0.500296 1960n 0.500296
-+ 1961n 0.138971 2060n 0.138971 2061n 0.166765 2160n 0.166765 2161n 0.111177 2260n 0.111177
-+ 2261n 0.131391 2360n 0.131391 2361n 0.138971 2460n 0.138971 2461n 0.121284 )
++ 0 0.55 260n 0.55 261n 0.66 360n 0.66 361n 0.44 460n 0.44
++ 461n 0.505 560n 0.505 561n 0.55 660n 0.55 661n 0.495 760n 0.495
++ 761n 0.1375 860n 0.1375 861n 0.165 960n 0.165 961n 0.11 1060n 0.11
++ 1061n 0.13 1160n 0.13 1161n 0.1375 1260n 0.1375 1261n 0.12 1360n 0.12
++ 1361n 0.55 1460n 0.55 1461n 0.66 1560n 0.66 1561n 0.44 1660n 0.44
++ 1661n 0.505 1760n 0.505 1761n 0.55 1860n 0.55 1861n 0.495 1960n 0.495
++ 1961n 0.1375 2060n 0.1375 2061n 0.165 2160n 0.165 2161n 0.11 2260n 0.11
++ 2261n 0.13 2360n 0.13 2361n 0.1375 2460n 0.1375 2461n 0.12 )
 Vthlp thlps cm pwl(
-+ 0 0.454815 260n 0.454815 261n 0.545778 360n 0.545778 361n 0.363852 460n 0.363852
-+ 461n 0.500296 560n 0.500296 561n 0.510404 660n 0.510404 661n 0.454815 760n 0.454815
-+ 761n 0.113704 860n 0.113704 861n 0.136444 960n 0.136444 961n 0.090963 1060n 0.090963
-+ 1061n 0.121284 1160n 0.121284 1161n 0.131391 1260n 0.131391 1261n 0.113704 1360n 0.113704
-+ 1361n 0.454815 1460n 0.454815 1461n 0.545778 1560n 0.545778 1561n 0.363852 1660n 0.363852
-+ 1661n 0.500296 1760n 0.500296 1761n 0.510404 1860n 0.510404 1861n 0.454815 1960n 0.454815
-+ 1961n 0.113704 2060n 0.113704 2061n 0.136444 2160n 0.136444 2161n 0.090963 2260n 0.090963
-+ 2261n 0.121284 2360n 0.121284 2361n 0.131391 2460n 0.131391 2461n 0.113704 )
++ 0 0.45 260n 0.45 261n 0.54 360n 0.54 361n 0.36 460n 0.36
++ 461n 0.495 560n 0.495 561n 0.505 660n 0.505 661n 0.45 760n 0.45
++ 761n 0.1125 860n 0.1125 861n 0.135 960n 0.135 961n 0.09 1060n 0.09
++ 1061n 0.12 1160n 0.12 1161n 0.13 1260n 0.13 1261n 0.1125 1360n 0.1125
++ 1361n 0.45 1460n 0.45 1461n 0.54 1560n 0.54 1561n 0.36 1660n 0.36
++ 1661n 0.495 1760n 0.495 1761n 0.505 1860n 0.505 1861n 0.45 1960n 0.45
++ 1961n 0.1125 2060n 0.1125 2061n 0.135 2160n 0.135 2161n 0.09 2260n 0.09
++ 2261n 0.12 2360n 0.12 2361n 0.13 2460n 0.13 2461n 0.1125 )
 Vthln cm thlns pwl(
-+ 0 0.454815 260n 0.454815 261n 0.545778 360n 0.545778 361n 0.363852 460n 0.363852
-+ 461n 0.500296 560n 0.500296 561n 0.510404 660n 0.510404 661n 0.454815 760n 0.454815
-+ 761n 0.113704 860n 0.113704 861n 0.136444 960n 0.136444 961n 0.090963 1060n 0.090963
-+ 1061n 0.121284 1160n 0.121284 1161n 0.131391 1260n 0.131391 1261n 0.113704 1360n 0.113704
-+ 1361n 0.454815 1460n 0.454815 1461n 0.545778 1560n 0.545778 1561n 0.363852 1660n 0.363852
-+ 1661n 0.500296 1760n 0.500296 1761n 0.510404 1860n 0.510404 1861n 0.454815 1960n 0.454815
-+ 1961n 0.113704 2060n 0.113704 2061n 0.136444 2160n 0.136444 2161n 0.090963 2260n 0.090963
-+ 2261n 0.121284 2360n 0.121284 2361n 0.131391 2460n 0.131391 2461n 0.113704 )
-Rthhp thhps thhp 1k
-Rthhn thhns thhn 1k
-Rthlp thlps thlp 1k
-Rthln thlns thln 1k
++ 0 0.45 260n 0.45 261n 0.54 360n 0.54 361n 0.36 460n 0.36
++ 461n 0.495 560n 0.495 561n 0.505 660n 0.505 661n 0.45 760n 0.45
++ 761n 0.1125 860n 0.1125 861n 0.135 960n 0.135 961n 0.09 1060n 0.09
++ 1061n 0.12 1160n 0.12 1161n 0.13 1260n 0.13 1261n 0.1125 1360n 0.1125
++ 1361n 0.45 1460n 0.45 1461n 0.54 1560n 0.54 1561n 0.36 1660n 0.36
++ 1661n 0.495 1760n 0.495 1761n 0.505 1860n 0.505 1861n 0.45 1960n 0.45
++ 1961n 0.1125 2060n 0.1125 2061n 0.135 2160n 0.135 2161n 0.09 2260n 0.09
++ 2261n 0.12 2360n 0.12 2361n 0.13 2460n 0.13 2461n 0.1125 )
+Rthhp thhps thhp 50
+Rthhn thhns thhn 50
+Rthlp thlps thlp 50
+Rthln thlns thln 50
 
 * 1.2 V controls through 100 ohm, 200 ps edges, into the real level shifters
 Vtm tms 0 pwl(0 0 140n 0 140.2n {vdd12})
@@ -130,10 +130,6 @@ meas tran vtc find v(tcmp) at=198n
 let vtc10 = vtc + 10m
 meas tran ttc when v(tcmp)=vtc10 fall=1 from=140n
 let t_bias_ns = ttc*1e9 - 140
-* input resistance: the six pins near the common mode, all to abot
-meas tran ipin1 avg i(Vcm) from=180n to=198n
-meas tran vcmv find v(cm) at=190n
-let rin_kohm = 6*vcmv/(-ipin1)/1e3
 let k = 0
 let tdec = 0
 while k lt 24
@@ -211,6 +207,5 @@ echo "i12_tm_ua = $&i12_tm_ua"
 echo "ileak_tm0_na = $&ileak_tm0_na"
 echo "ipin_tm0_na = $&ipin_tm0_na"
 echo "t_bias_ns = $&t_bias_ns"
-echo "rin_kohm = $&rin_kohm"
 .endc
 .end

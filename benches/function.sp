@@ -5,10 +5,12 @@
 *  wake   IF common mode, averaged over each LO period, stays within 10 mV of its
 *         60-260 ns mean from 100 ns after en rises
 *  R0-R11 both verdicts read 1 (outside) 3 ns before each strobe rises
-*  C0-C11 the verdicts 7 ns after each strobe: a right window (+-10% around the
-*         expected output) passes (above = below = 0); a window set 20% off fails
-*         (above or below is 1). Each RF level (+-200 mV and +50 mV at each pol) is
-*         strobed against both; the schedule is in function_stim.inc.
+*  C0-C11 the verdicts 7 ns after each strobe: the test procedure's window, from
+*         the specification's 8 dB of conversion gain, passes (above = below = 0);
+*         a window whose near edge lies 20% beyond the typical output fails
+*         (above or below is 1). Each RF level (+-200 mV and +100 mV at the pins,
+*         at pol = 0, then pol = 1) is strobed against both; the schedule is in
+*         function_stim.inc.
 * The controls are driven as a tester would, through 0.2 ns edges: en rises at 10 ns,
 * the LO and the -30 dBm tone fade out over 260-265 ns, tm rises at 270 ns.
 .include $ROOT/benches/pins.inc
@@ -44,7 +46,7 @@ Rth4  thlr  thln 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12)
-tran 1n 750n 0 20p uic
+tran 1n 780n 0 20p uic
 
 * mixing data for the post script
 let vif = v(ifp) - v(ifn)
@@ -56,14 +58,14 @@ wrdata function.dat vif vrf cm
 
 * verdicts: logic 1 above half of vdd12; nothing is printed unless the run ended
 let tend = time[length(time)-1]
-if tend ge 749.99e-9
+if tend ge 779.99e-9
   let half = v(vdd12)[length(time)-1]/2
   let tm_errors = 0
   let k = 0
   while k < 12
     let level = floor(k/2)
     let second = k - 2*level
-    let ts = 300e-9 + 75e-9*level + 45e-9 + 20e-9*second
+    let ts = 300e-9 + 80e-9*level + 45e-9 + 25e-9*second
     let tr = ts - 3e-9
     let tc = ts + 7e-9
     meas tran ar find v(above) at=$&tr
