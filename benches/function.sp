@@ -46,7 +46,7 @@ Rth4  thlr  thln 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12)
-tran 1n 780n 0 20p uic
+tran 1n 900n 0 20p uic
 
 * mixing data for the post script
 let vif = v(ifp) - v(ifn)
@@ -58,14 +58,14 @@ wrdata function.dat vif vrf cm
 
 * verdicts: logic 1 above half of vdd12; nothing is printed unless the run ended
 let tend = time[length(time)-1]
-if tend ge 779.99e-9
+if tend ge 899.99e-9
   let half = v(vdd12)[length(time)-1]/2
   let tm_errors = 0
   let k = 0
   while k < 12
     let level = floor(k/2)
     let second = k - 2*level
-    let ts = 300e-9 + 80e-9*level + 45e-9 + 25e-9*second
+    let ts = 300e-9 + 100e-9*level + 45e-9 + 45e-9*second
     let tr = ts - 3e-9
     let tc = ts + 7e-9
     meas tran ar find v(above) at=$&tr

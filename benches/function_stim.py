@@ -13,7 +13,9 @@ guard. Each RF level is held for one slot at one polarity and strobed twice:
 first against the procedure's window, which must pass, then against a window of
 the same width whose near edge lies 20 % beyond the typical part's output, which
 must fail. The IF output needs about 40 ns to settle within a few mV after a 1 V
-step, so the first strobe comes 45 ns into the slot.
+step, so the first strobe comes 45 ns into the slot; the comparator's summing nodes
+settle with about 10 ns after the thresholds move, so the second strobe comes 35 ns
+after them.
 """
 
 CG_MIN_DB = 8.0            # conversion gain, specification
@@ -27,8 +29,8 @@ PIN_DIVIDER = 0.981        # RF pins over source, 2 x 50 ohm into 5.2 kohm (tt)
 
 T_TM = 270e-9              # tm rises
 T0 = 300e-9                # first slot starts
-SLOT = 80e-9               # one RF level: two strobes
-STROBES = (45e-9, 70e-9)   # strobe rises, from the slot start
+SLOT = 100e-9              # one RF level: two strobes
+STROBES = (45e-9, 90e-9)   # strobe rises, from the slot start
 OFF_AT = 55e-9             # thresholds move to the failing window
 READ = 7e-9                # strobe to verdict read
 HOLD = 9e-9                # strobe high

@@ -1,0 +1,58 @@
+# Zanda-mixer range crossings
+
+The specification's ranges allow combinations that the four signed-off corners do not
+hold. `make crossings` runs each block's shortest bench once at each of them, outside
+CI, from benches/crossings.toml (`signoff sim`, no mismatch, schematic view with the
+drawn core extracted). The corners are listed in the following table.
+
+| crossing | devices | passives | supply | temperature |
+|---|---|---|---|---|
+| ss_cold_hv | ss, HBT wcs | wcs | 3.6 V | -40 C |
+| ff_hot_lv | ff, HBT bcs | bcs | 3.0 V | 85 C |
+| rwcs_ff_cold | ff, HBT bcs | wcs | 3.0 V | -40 C |
+| rwcs_ff_hot | ff, HBT bcs | wcs | 3.0 V | 85 C |
+| rbcs_ss_cold | ss, HBT wcs | bcs | 3.0 V | -40 C |
+| rbcs_ss_hot | ss, HBT wcs | bcs | 3.0 V | 85 C |
+
+## 1. Results
+
+The figures below come from one run of the target on the circuit as it stood before the
+window comparator's rework (the comparator does not take part in these benches, except
+that it is powered in test mode in dclin, and there the earlier comparator loaded the IF
+pins less). The limits are the specification's, or the project's own rows.
+
+| crossing | dclin dev (<= 1 %) | gain (>= 8 dB) | wake (<= 100 ns) | trim span (>= 27 mV) | trim DNL (<= 1 LSB) | trim settling |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.378 % | 9.77 dB | 19.3 ns | 56.6 mV | 0.081 | 14.2 ns |
+| ff_hot_lv | 0.986 % | 9.22 dB | 23.8 ns | 64.3 mV | 0.056 | 13.3 ns |
+| rwcs_ff_cold | 0.793 % | 10.40 dB | 19.4 ns | 57.4 mV | 0.098 | 12.6 ns |
+| rwcs_ff_hot | 0.907 % | 9.59 dB | 25.5 ns | 84.3 mV | 0.055 | 16.8 ns |
+| rbcs_ss_cold | **1.55 %, missed** | 9.32 dB | 19.9 ns | 43.1 mV | 0.091 | 11.2 ns |
+| rbcs_ss_hot | 0.926 % | 8.71 dB | 26.6 ns | 62.6 mV | 0.047 | 16.3 ns |
+
+The bias bench gives the rsil drops there (volts; at tt: diode top 1.030, IF load 0.842,
+stage-2 top 1.463, RY half 0.189, V/R reference 0.494).
+
+| crossing | diode top | IF load | stage-2 top | RY half | V/R reference |
+|---|---|---|---|---|---|
+| ss_cold_hv | 1.100 | 0.882 | 1.572 | 0.198 | 0.522 |
+| ff_hot_lv | 0.962 | 0.790 | 1.366 | 0.177 | 0.460 |
+| rwcs_ff_cold | 0.954 | 0.789 | 1.451 | 0.175 | 0.521 |
+| rwcs_ff_hot | 1.112 | 0.915 | 1.595 | 0.206 | 0.563 |
+| rbcs_ss_cold | 0.828 | 0.658 | 1.214 | 0.146 | 0.419 |
+| rbcs_ss_hot | 0.949 | 0.764 | 1.344 | 0.170 | 0.458 |
+
+The level shifter (blk_lvlup) switched at every crossing with 0.6-1.1 ns rise and
+1.1-1.6 ns fall delay, and the limiter (blk_lolim) gave 0.71-0.88 V of differential
+swing with its own checks passing. The function bench and the comparator's block bench
+were not run at the crossings by this target in that run.
+
+## 2. The miss at rbcs_ss_cold
+
+Every rsil drop is iref R_rppd, so it follows the rppd corner: with best-case passives
+the V/R reference reads 0.419 V, 15 % under typical. At -40 C with slow devices the
+converter's mid-tail sink sits at 0.36 V and loses another 9 % of its current, so
+Idc RY falls 23 %, the modulation depth at 200 mV rises from 0.53 to 0.69, and the
+converter's own VBE bends both ends of the transfer by about 1.5 % of full scale. The
+case is listed in signoff/pending (crossings) with this cause; the mend is a reference
+that does not follow rppd, or a mid-tail sink with less saturation voltage.
