@@ -21,7 +21,7 @@ Rsn   rfcm  rfn 50
 set num_threads=1
 save v(vcc) v(xdut.vls) v(xdut.ifnp) v(xdut.ifnn) v(xdut.xlo.top1) v(xdut.xlo.top2)
 + v(xdut.xcore.e5) v(xdut.xcore.e6) v(xdut.emid) v(xdut.xbias.hc) v(xdut.vcasq)
-+ v(xdut.loqp) v(xdut.loqn) v(xdut.xlo.o1p) v(xdut.xlo.o1n) v(xdut.xrfcm.hrep) v(xdut.xrfcm.nrep) v(xdut.xbias.s2) v(xdut.tail)
++ v(xdut.xrfcm.hrep) v(xdut.xrfcm.nrep) v(xdut.xbias.s2) v(xdut.tail)
 tran 1n 100n 0 1n uic
 let tread = 99e-9
 meas tran vcc_v      find v(vcc) at=$&tread
@@ -49,10 +49,6 @@ let drop_ry_v = (e5_v + e6_v)/2 - emid_v
 let drop_casc_v = hc_v - vcasq_v
 let drop_rep_v = hrep_v - nrep_v
 let drop_ref_v = s2_v
-meas tran loqn_v find v(xdut.loqn) at=$&tread
-meas tran o1n_v find v(xdut.xlo.o1n) at=$&tread
-meas tran o1p_v find v(xdut.xlo.o1p) at=$&tread
-meas tran loqp_v find v(xdut.loqp) at=$&tread
 echo "drop_ls_v = $&drop_ls_v"
 echo "drop_rl_v = $&drop_rl_v"
 echo "drop_top1_v = $&drop_top1_v"
