@@ -52,12 +52,12 @@ XMB0 tcmp tcmp vcc vcc sg13_hv_pmos w=100u l=2u ng=10
 XMB1 tcmp tmh vcc vcc sg13_hv_pmos w=2u l=0.45u
 
 *---- summing networks ---------------------------------------------
-* Branches rppd 4u x 480u (31 kohm): wide, because the kit's width draw is absolute
+* Branches rppd 4u x 240u (15.6 kohm): wide, because the kit's width draw is absolute
 * and a branch's error times the 1 V across a chain is offset (1u x 60u gave 1.9 mV);
-* a chain IF pin - sum - threshold pin draws at most 1.2 V / 62 kohm, light enough
+* a chain IF pin - sum - threshold pin draws at most 1.2 V / 31 kohm, light enough
 * that the IF followers' DC transfer keeps its linearity (7.8 kohm branches cost 0.18 %
-* of full scale at ss_hot). The sum node (15.6 kohm, 0.65 pF) settles in about
-* 10 ns, but the preamp drains (60 kohm) feed back through the pair's Cgd with about
+* of full scale at ss_hot). The sum node (7.8 kohm, 0.65 pF) settles in about
+* 5 ns, but the preamp drains (60 kohm) feed back through the pair's Cgd with about
 * 7 ns: allow 40 ns after a large step.
 * Every branch has its own transmission gate, all of one size, so the two chains
 * of a sum carry equal gate drops; with tmh low no pin has a path to another.
@@ -74,10 +74,10 @@ XTH9 thhn tmh  xch vss sg13_hv_nmos w=10u l=0.45u ng=2
 XTHa thhn tmsb xch vcc sg13_hv_pmos w=20u l=0.45u ng=2
 XTHb thhp tmh  xdh vss sg13_hv_nmos w=10u l=0.45u ng=2
 XTHc thhp tmsb xdh vcc sg13_hv_pmos w=20u l=0.45u ng=2
-XRH1 xah sah vss rppd w=4u l=480u
-XRH2 xch sah vss rppd w=4u l=480u
-XRH3 xbh sbh vss rppd w=4u l=480u
-XRH4 xdh sbh vss rppd w=4u l=480u
+XRH1 xah sah vss rppd w=4u l=240u
+XRH2 xch sah vss rppd w=4u l=240u
+XRH3 xbh sbh vss rppd w=4u l=240u
+XRH4 xdh sbh vss rppd w=4u l=240u
 * window edge L
 XTL1 ifp gp  xal vss sg13_hv_nmos w=10u l=0.45u ng=2
 XTL2 ifp gpn xal vcc sg13_hv_pmos w=20u l=0.45u ng=2
@@ -91,10 +91,10 @@ XTL9 thln tmh  xcl vss sg13_hv_nmos w=10u l=0.45u ng=2
 XTLa thln tmsb xcl vcc sg13_hv_pmos w=20u l=0.45u ng=2
 XTLb thlp tmh  xdl vss sg13_hv_nmos w=10u l=0.45u ng=2
 XTLc thlp tmsb xdl vcc sg13_hv_pmos w=20u l=0.45u ng=2
-XRL1 xal sal vss rppd w=4u l=480u
-XRL2 xcl sal vss rppd w=4u l=480u
-XRL3 xbl sbl vss rppd w=4u l=480u
-XRL4 xdl sbl vss rppd w=4u l=480u
+XRL1 xal sal vss rppd w=4u l=240u
+XRL2 xcl sal vss rppd w=4u l=240u
+XRL3 xbl sbl vss rppd w=4u l=240u
+XRL4 xdl sbl vss rppd w=4u l=240u
 * sums held at vss with tmh low, so the pair gates never float
 XMSH1 sah tmsb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMSH2 sbh tmsb vss vss sg13_hv_nmos w=0.5u l=0.45u

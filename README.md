@@ -10,29 +10,37 @@ lecture "BJT and MOS Analog Multiplier", sections "tanh^-1 circuit" and "Complet
 Multiplier"). A DC test mode holds the LO static at either polarity, so that a production
 tester screens the gain with DC on the RF pins and an on-chip window comparator.
 
-This revision is the whole circuit as first-cut transistors, made to work at the typical
-corner. Corners, mismatch and trim, the drawn core, the real-number model and the test-mode
-sequencer come next; what is not met or not built yet is listed in signoff/pending.
+This revision closes the corners and mismatch with a production trim and draws the core.
+The tanh^-1 cell, lower pair, quad and loads (zm_core) are drawn by a KLayout script,
+clean in DRC and LVS, and every bench of the whole mixer simulates that core extracted.
+The real-number model, the test-mode sequencer and the datasheet come next; what is not
+met or not built yet is listed in signoff/pending.
 
 ## 1. Block diagram
 
-    rfp,rfn --> zm_conv --xp,xn--> zm_quad --ifnp,ifnn--> zm_ifbuf --> ifp,ifn --> 2k || 2p
-      |        converter, split RY,   lower pair, quad, HV           |
-      |        diodes from vls, trim  cascodes, rsil RL, bleed       +--> zm_wcomp --> above, below
-    rfcm <--+                 ^                                          window, strobe, pol
-                 lop,lon --> zm_lolim --loqp,loqn
-    iref, en --> zm_bias --> tail currents (iref R_rppd / R_rsil), gate lines, power-down
-    en, tm, pol, strobe, trim4..trim0 (1.2 V) --> zm_lvlup (x9) --> vcc-level controls
+    rfp,rfn --> zm_core: converter, split RY, tanh^-1 diodes, lower pair, quad, RL (drawn)
+      |           ^ dxp,dxn / xp,xn         ^ loqp,loqn        | qp,qn     | ifnp,ifnn
+      |        zm_trim (R_t, 6-bit DAC)   zm_lolim <-- lop,lon  zm_casc     zm_ifbuf --> ifp,ifn --> 2k || 2p
+    rfcm <-- zm_rfcm (diode top vls, replica, RF bias)                                |
+    iref, en --> zm_bias (currents ~ iref R_rppd / R_rsil, gate lines)   zm_wcomp <--+--> above, below
+    zm_pdc: power-down levels of tail, emid, qp, qn        zm_ctl: tm acts only with en
+    en, tm, pol, strobe, trim5..trim0 (1.2 V) --> zm_lvlup (x10) --> vcc-level controls
+
+The blocks are given in the following table, one hand-written subcircuit a file.
 
 | file | block |
 |---|---|
-| ip/zm_conv.sp | converter pair, split RY, tanh^-1 diodes, rfcm replica, 5-bit trim DAC |
-| ip/zm_quad.sp | lower pair, switching quad, HV cascodes, rsil loads, bleed |
-| ip/zm_lolim.sp | two-stage CML LO limiter with test-mode steering |
-| ip/zm_bias.sp | rsil-referenced bias, gate lines, power-down switches |
+| ip/zm_core.sp | converter pair, split RY, tanh^-1 diodes, lower pair, quad, RL loads (drawn) |
+| ip/zm_rfcm.sp | diode-top drop, its wait for rfcm on wake, rfcm replica, RF input bias |
+| ip/zm_trim.sp | R_t in series with the lower-pair bases and the six-bit offset DAC |
+| ip/zm_casc.sp | HV cascodes, bleed and the IF filter capacitor |
+| ip/zm_lolim.sp | two-stage CML LO limiter with test-mode steering and ordered wake |
+| ip/zm_bias.sp | rsil-referenced bias, gate lines, cascode-gate ramp, power-down switches |
+| ip/zm_pdc.sp | power-down levels of the core's emitter and collector nets |
 | ip/zm_ifbuf.sp | emitter-follower IF buffer |
 | ip/zm_wcomp.sp | clocked window comparator for test mode |
-| ip/zm_lvlup.sp | 1.2 V to vcc level shifter |
+| ip/zm_lvlup.sp | 1.2 V to vcc level shifter (en's reads 0 without vdd12) |
+| ip/zm_ctl.sp | test mode gated by enable |
 | ip/zanda_mixer.sp | top level, wires only |
 
 ## 2. Results
@@ -111,11 +119,45 @@ The top subcircuit's pins are given in the following table.
 | lop, lon | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
 | ifp, ifn | IF out into 2 kohm in parallel with 2 pF across the pair |
 | iref | 100 uA pushed in; it flows in power-down too |
-| en, tm, pol, strobe, trim4..trim0 | 1.2 V logic: en = 0 power-down, tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code |
+| en, tm, pol, strobe, trim5..trim0 | 1.2 V logic: en = 0 power-down (every other control acts only with en high, and en reads 0 while vdd12 is absent), tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code (1 mV a code at the lower-pair bases, set once by the tester) |
 | thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
 | above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
 
-## 4. Use
+## 4. Trim and test procedure
+
+The tester trims each part once, at 27 C and 3.3 V, in test mode (en = tm = 1, pol = 1,
+LO pins open). It forces 0, +200 mV and -200 mV differential on the RF pins around rfcm
+and reads the IF pins; the even-order bow V(+200) + V(-200) - 2 V(0) rises with the code.
+A successive approximation from trim5 down keeps each bit whose trial gives a negative
+bow; the nearer of the code found and the next one (smaller bow magnitude) is kept and
+held at every temperature and supply afterwards. Seven or eight short trials suffice;
+benches/trim_search.inc is this procedure.
+
+The gain screen then uses the comparator. A part passes when its test-mode DC gain G at
+the RF pins lies in [4.18, 5.8]. The lower edge is the DC gain of a part with exactly the
+specification's 8 dB of conversion gain, 10^((8 + 3.92 + 0.5)/20), with 0.5 dB of guard
+for the switching factor (measured -0.28 to -0.16 dB over the corners); the upper edge
+lies about 9 % above the highest DC gain seen over corners and crossings and rejects a
+part whose degeneration or loads are broken. Each edge is moved 10 mV inwards at the IF
+pins for the comparator's offset (row wcomp_offset). The sequence is given in the
+following table; the thresholds are differential pairs near the IF common mode, and the
+window applies to pol x (ifp - ifn).
+
+| step | pol | RF (pins) | upper threshold | lower threshold | read |
+|---|---|---|---|---|---|
+| 1 | 0 | +200 mV | 5.8 x 0.2 V - 10 mV | 4.18 x 0.2 V + 10 mV | above = below = 0 |
+| 2 | 0 | -200 mV | -(4.18 x 0.2 V + 10 mV) | -(5.8 x 0.2 V - 10 mV) | above = below = 0 |
+| 3 | 0 | +100 mV | 5.8 x 0.1 V - 10 mV | 4.18 x 0.1 V + 10 mV | above = below = 0 |
+| 4-6 | 1 | as 1-3 | as 1-3 | as 1-3 | above = below = 0 |
+
+Each step holds the RF level and thresholds for at least 45 ns before strobe rises (the IF
+output settles within a few mV of a 1 V step in about 40 ns), reads above and below 7 ns
+after the rising edge, and takes strobe low again, which resets both verdicts to 1. A
+verdict that stays 1 fails the part, so a dead comparator fails. The function bench runs
+this sequence at every corner and, after each passing strobe, a second strobe against a
+window moved 20 % beyond the typical output, which must fail.
+
+## 5. Use
 
 The project needs the machine's sign-off command `signoff`, ngspice 45 with the IHP
 SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with numpy and pytest. `signoff` is the
@@ -132,7 +174,7 @@ On the 8-core machine of this revision, .ci/run on a clean clone with an empty H
 line was SIGNOFF OPEN, with every failing item on signoff/pending. On a 2-core machine
 expect about three times the wall time.
 
-## 5. Files
+## 6. Files
 
 | path | contents |
 |---|---|

@@ -158,20 +158,67 @@ These were met on the block benches (benches/blocks.toml, `make blocks`).
     switching quad would move to the LO's harmonics, so the estimate over-counts the trim
     and R_t. The cold corners now converge and give a figure (26.8 dB at ss_cold).
 
-## 5. Open
+39. **The window comparator decided on its latch offset (review V1).** Its preamps had a
+    gain below 1 behind 1/6 attenuators, about 30-35 mV sigma at the IF pins. Fix: each
+    window edge sums an IF pin and a threshold pin through matched rppd branches into a
+    preamp of gain 15 ahead of the latch; wide branches (4 um), because the kit's width
+    draw is absolute and a branch's error times the 1 V across a chain is offset (1u x 60u
+    gave 1.9 mV). wcomp_offset now reads well under its 10 mV limit (wcomp_vos, tt).
+40. **The comparator's summing branches bent the test-mode transfer (dclin, ss_hot: 1.04 %
+    against 0.86 % with the earlier comparator).** 7.8 kohm branches load each IF pin with
+    about 4 kohm to the thresholds, and the followers' VBE follows that current. A run
+    with each recent change taken back in turn (the rfcm clamp, zm_pdc, the limiter, the
+    comparator) named the comparator alone. Fix: 15.6 kohm branches, 0.956 % (dclin,
+    ss_hot). 31 kohm gave 0.915 %, but one verdict came out wrong at ss_hot (function:
+    the first strobe after tm rose read "below" on a part 52 mV inside its window), so
+    the middle value was kept.
+41. **The windows rejected good parts (review V12).** They were +-10 % around the typical
+    DC gain, while the gain moves about +-8 % over corners and crossings. Fix: windows from
+    the specification's 8 dB (README, section 4).
 
-29. **Limiter VCE of 2.58 V on wake (vce, ff_cold at -40 C, 3.6 V).** The stage-1 tops
-    come up within a few ns of en, while the input bias, made from the stage-1 output
-    common mode, still charges the two LO coupling capacitors (about 15 ns); the stage-1
-    emitters sit low under high collectors. The lower pair reaches 1.68 V in the same
-    edge. To be fixed with the corners: a slower stage-1 header or a low-impedance input
-    bias on wake.
-30. **Quad VCE of 1.5 V in power-down (vce, tt at 85 C, 3.6 V: 1.506 V with 135 ns at each pin level, 1.498 V with the present 45-50 ns; 1.59 V at ff_cold, 85 C, with a 20 ps step).** While a DC-coupled
-    driver holds the RF pins at the active common mode, the lower pair's base-collector
-    junctions lift the quad's emitters, which float in power-down and keep the charge when
-    the pins return to 0. To be fixed with the corners: let the quad's bases follow as the
-    diode tops do, or give the emitters a defined power-down level.
-31. **Timestep too small at 85 C, 3.6 V (vce).** At reltol 1e-4 a run still stops near
-    40-55 ns in a follower diode (Q14): at ff_cold with a 50 ps step limit, at tt with
-    20 ps; trtol = 1 or reltol = 1e-5 got through 80 ns at several times the CPU. Open;
-    the vce rows stand in signoff/pending.
+## 6. Drawn core
+
+42. **DRC pSD.m and Rsil.d (core.toml, drc).** A substrate tie 2 um above each RY dummy came
+    too close to the poly of the lowest RL dummy. Fix: the dummies are tied by metal.
+43. **LVS: dummies reached vss only through the substrate (core.toml, lvs).** Fix: each
+    dummy's two ends are joined on Metal2 along its body and tied to vss on metal.
+44. **LVS: the schematic held ideal elements (core.toml, lvs).** These were the estimated
+    wire loads of zm_core. Fix: removed from the drawn cell; extraction gives them.
+45. **Conversion gain 0.13 dB below the schematic (gain, tt, extracted: 9.56 against
+    9.69 dB).** In the first track order ca and cb were neighbours (16 fF between them) and
+    each differential pair's tracks differed by 4-5 fF. Fix: each pair's tracks mirrored
+    about a quiet middle track, within 1.5 fF; 9.64 dB.
+46. **Spacing found while drawing (core.toml, drc).** Two Nx=2 npn13G2 side by side fail
+    pSD.b at 6.5 um pitch and pass at 7.5 um; stacked they fail CntB.h1 and LU.d1 at 5.0 um
+    and pass at 6.0 um.
+
+## 7. Stress on the edges and in power-down
+
+The three entries left open in the previous revision (29-31) are closed by 47, 48 and 50.
+
+47. **Limiter stage 1 at 2.58 V and the lower pair at 1.68-1.80 V on wake (vce, ff_cold at
+    -40 C, 3.6 V; review V7).** The tops rose within a few ns while the stage-1 input bias
+    still charged the LO coupling capacitors, and the headers opened before the sinks
+    drew current, so the tops overshot to 2.9-3.2 V. Fix: the off steering bases hang from
+    top1 (a compensated 15k/35k rppd divider), so t1 stays within a VBE of top1; the
+    headers open about 3 ns after en through nand(enh, enh delayed); the cascode gate opens
+    with the same delay and ramps through 2 kohm and 3.3 pF. Stage 1 now 1.32 V, the lower
+    pair 0.37-0.62 V. A first try with a 7x7 um cap to vss on the divider left 2.35 V, a
+    slower header alone left stage 2 at 2.10 V and the quad at 2.29 V (top2 before top1),
+    and a cascode opening 4-6 ns after the tops dipped the IF nodes to 1.7 V.
+48. **Quad emitters floating in power-down, 1.50-1.59 V (vce, 85 C, 3.6 V; review V8).**
+    On en falling vls rose to 3.5 V and lifted rfcm to 3.46 V, trapping charge on xp,
+    tail, emid and the quad's emitters; and the lower pair's base-collector junctions lift
+    the floating emitters while the RF pins are held at the active common mode. Fix: a
+    20u/10u enable inverter in zm_rfcm shuts the diode-top header before the sinks stop,
+    and zm_pdc ties tail, emid, qp and qn to rfcm in power-down. The quad now stays at
+    0.85-0.93 V.
+49. **A board load on rfcm overstressed the converter on wake (review V2).** Fix: a diode
+    npn13G2 from vls to rfcm, so vls waits for rfcm; 3 pF plus a 5 pF driver input behind
+    100 ohm on rfcm in vce and wake; the converter stays at 0.93-0.98 V.
+50. **vce stopped with "timestep too small" at 85 C, 3.6 V (tt and ff_cold).** It named a
+    follower diode, or the follower and limiter in runs with self-heating off on the
+    followers only; voltages and device temperatures were steady before, and a 1e12 ohm
+    shunt on every node did not help. Not found in the circuit. Fix: a 20 ps step limit in
+    the vce bench (20 points an LO period, as the tone measurement uses); 20 ps and 10 ps
+    agree. Self-heating, mismatch and tolerances are unchanged.

@@ -1,25 +1,51 @@
-# Zanda-mixer review table
+# Zanda-mixer design review
 
-Each finding of the plan's first design review (R1-R13) and of the second (S1-S3) is
-listed with the bench or test that shows it, the run that last did and its result. Runs
-are `signoff run` or `signoff sim` on signoff/zanda_mixer.toml, schematic view, unless
-stated otherwise. The cases themselves and their fixes are in doc/design_review.rst.
+The plan was reviewed before design work (R1-R13), its trim and power-down cases were
+worked through again (S1-S3), and the whole circuit at typical was reviewed as built
+(V1-V12). Each finding is given with its failing case, its severity, the fix or the
+reason for none, the bench or row that shows it, the run that last did and the result.
+Runs are on signoff/zanda_mixer.toml, schematic view with the drawn core extracted,
+unless stated otherwise; "CI" is the `signoff run` of the clean-clone CI run recorded in
+the README, section 4.
 
-| ID | shown by | last run (bench, corner, view) | result |
-|---|---|---|---|
-| R1 | vce, dclin: converter VCB from the replica-set RF common mode | dclin and vce at all four corners, schematic | met for the converter: the converter pair stays at 0.85 V VCE or less, active and in power-down; dclin meets its limit at every corner |
-| R2 | rsil drops flat by the iref R_rppd / R_rsil bias | dclin at all four corners, schematic (DC gain 4.69 to 5.12, tail sink 0.31 V or more) | met; a bias bench that prints each rsil drop by corner is not built yet, listed as bias-bench in signoff/pending |
-| R3 | dclin over corners, IF headroom | dclin at all four corners, schematic | met (0.60 % worst); at ss_cold the bleed keeps only 0.23 V and the mid-tail 0.20 V, recorded for the corner work |
-| R4 | wake at every corner; gate line from a 0.5 mA diode | wake at all four corners, schematic | met, 27.8 ns worst (ss_hot) |
-| R5 | dclin under mismatch, 10 samples | dclin, tt, 10 samples, schematic | unmet at the mid trim code (5.63 %); the trim search is not built yet, pending |
-| R6 | vce in power-down with the LO and RF pins at common mode and at 0 | vce (signoff sim, all four corners, 3.6 V, -40 and 85 C, schematic) | limiter met (1.40 V worst in power-down, ff_cold at -40 C); the quad reaches 1.498 V (tt at 85 C), 2 mV inside the limit, and the ff_cold 85 C run stops (timestep too small), pending |
-| R7 | vce across en, tm and pol edges | vce, same runs | unmet on the en rising edge: limiter stage 1 reaches 2.58 V (its input bias recharges the LO coupling capacitors) and the lower pair 1.68 V, both at ff_cold, -40 C; pending |
-| R8 | function at +-200 mV and +50 mV | function at all four corners, schematic | met, 0 errors |
-| R9 | fault strobe_shifter_stuck against function_tt | signoff run, faults check (function_tt at tt on the patched copy) | met: the planted stuck shifter fails function_tt (faults: 2 of 2 caught) |
-| R10 | function with zm_seq co-simulated | not run: zm_seq not built | pending (zm_seq) |
-| R11 | tmgain at every corner | tmgain at all four corners, schematic | met, -0.28 to -0.16 dB |
-| R12 | gain at every corner; extraction later | gain at all four corners, schematic | met on the schematic, 9.28 dB worst; extraction pending (layout-core) |
-| R13 | CI wall time | .ci/run on a clean clone, 8 cores | given in the README's section 4; the sign-off alone took 29.7 min wall and 178 min CPU |
-| S1 | dclin under mismatch with the trim found at 27 C and held | not run: the trim search is not built | circuit changed (R_t is rsil, DAC from a direct iref copy); the search rule is pending (trim-search) |
-| S2 | vce in power-down with the RF pins held at the active common mode | vce at all four corners, schematic | diodes met (1.12 V worst in power-down, magnitudes taken); the quad stays at 1.498 V or less where measured, pending with the ff_cold 85 C run (vce_powerdown) |
-| S3 | dclin and gain at ss_cold with the drops' corner tolerance | dclin and gain, ss_cold, schematic | the case does not occur as built: the tail sink sits at 0.31 V, dclin 0.58 %, gain 10.1 dB |
+## 1. Plan (R1-R13) and second round (S1-S3)
+
+The following table covers the findings made before and during the first design work.
+
+| ID | failing case | severity | fix | shown by | last run | result |
+|---|---|---|---|---|---|---|
+| R1 | RF common mode above the converter collectors forward-biases base-collector at 3.0 V | high | rfcm from a replica of xp + 0.25 V; collectors straight into the diodes; split RY | vce, dclin | CI, all four corners | met: dclin and vce meet their limits at every corner |
+| R2 | levels from iref x rsil move 0.68x to 1.35x over corners | high | currents proportional to iref R_rppd / R_rsil, so rsil drops follow rppd only | bias (drops printed), dclin | CI, all four corners; `make crossings` | met at the corners; at the crossing of best-case passives with slow devices at -40 C the drops fall 15 % with rppd and dclin misses (1.55 %), listed as crossings in signoff/pending (doc/crossings.md) |
+| R3 | no room for the test-mode IF swing | high | VCB near -0.4 V on lower pair and quad, HV cascodes, bleed | dclin (headroom figures) | CI, all four corners | met |
+| R4 | wake-up slews mirror gates of several pF from 100 uA | high | gate line driven from a 0.5 mA diode branch | wake | CI, all four corners | met |
+| R5 | per-instance area mismatch of the tanh^-1 cell bends the transfer | high | four instances each; six-bit trim found by the tester's search | dc_linearity_mismatch (10 samples) | CI, tt, 10 samples | met with the code found at 27 C |
+| R6 | limiter loads tie collectors to vcc in power-down | high | limiter tops and input bias collapse to vss | vce_powerdown | CI, all corners, -40 and 85 C, 3.6 V | met |
+| R7 | VCE spike on the en edges | medium | ordered shutdown and wake (see V7) | vce_active | CI, same runs | met |
+| R8 | undegenerated preamp saturates at +-200 mV | high | comparator inputs summed through matched rppd branches (see V1) | function | CI, all four corners | met |
+| R9 | a dead comparator passes every die | high | verdicts reset to outside; only a resolving latch clears them | fault strobe_shifter_stuck against function_tt | CI, faults check | caught |
+| R10 | the function bench drives the test-mode pins itself | medium | the sequencer is co-simulated once it exists | function with zm_seq | not run: zm_seq not built | pending (zm_seq) |
+| R11 | tail capacitance and diode self-heating shift RF gain against DC gain | medium | mid-tail at AC ground; equal current density | switching_factor (tmgain) | CI, all four corners | met |
+| R12 | gain closes only just after extraction | medium | DC gain aimed near 5 | conversion_gain, extracted core | CI, all four corners | met with the core extracted |
+| R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 4 | recorded there |
+| S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | met |
+| S2 | RF pins held at the active common mode in power-down put 1.7 V across the diodes | high | vls follows rfcm down to 0 (PMOS and NMOS switch); magnitudes taken | vce_powerdown | CI, all corners, -40 and 85 C | met |
+| S3 | with the drops at their tolerance the lower-pair tail leaves saturation at ss_cold | high | levels recomputed as built | dclin (tail_min_v, emid_min_v), gain | CI, ss_cold | met at the corner; see R2 for the crossing |
+
+## 2. Whole circuit at typical (V1-V12)
+
+The following table covers the review of the first revision as built.
+
+| ID | failing case | severity | fix | shown by | last run | result |
+|---|---|---|---|---|---|---|
+| V1 | comparator offset 30-35 mV sigma at the IF pins, beside +-24 mV windows | high | IF and threshold pins summed through matched 31 kohm rppd branches ahead of a gain-15 preamp; no 1/6 divider | wcomp_offset, wcomp_offset_mismatch (project rows, 10 samples) | CI, all corners and tt 10 samples | met (figures in the README) |
+| V2 | a board load on rfcm overstresses the converter on wake | high | the diode tops wait for rfcm: a diode npn13G2 from vls to rfcm; vce and wake load rfcm with 3 pF plus a 5 pF driver input behind 100 ohm | vce_active, wake_up | CI, all corners | met; converter 0.93-0.98 V on wake |
+| V3 | tm high with en low draws 62 uA in power-down | high | zm_ctl gates tm with en, so every control acts only through enh | pd_current (ipd prints the worst of three control states) | CI, all corners at 85 C, 3.6 V | met |
+| V4 | the trim reaches only 2.6-3 sigma of the cell offset | medium | a sixth bit: +-31.5 mV in 1 mV steps | trim_reach (project row), dclin's trim_code | CI, all corners | met: at least 43.9 mV (ff_cold) against 27 mV; codes of 10 samples spread with 2.35 sigma |
+| V5 | with vdd12 absent the level shifters may read 1 and wake the mixer | high | a PMOS keeper on the en shifter's x node, so en reads 0 without vdd12 | pd_current, state "vdd12 absent, then raised late" | CI | met; before the fix 10.6-12.2 mA (ipd, 85 C, 3.6 V) |
+| V6 | the noise bench used 50 ohm a side | low | 25 ohm a side; the bench names what the static-LO estimate leaves out | nf_dsb (stretch) | CI | printed, unmet (27.0 dB at tt); design note 38 |
+| V7 | limiter stage 1 at 2.58 V and lower pair at 1.68 V on wake | high | headers open about 3 ns after the sinks; off steering bases hang from top1; cascode gate ramps | vce_active | CI, all corners, -40 and 85 C, 3.6 V | met |
+| V8 | quad emitters float in power-down (1.50-1.59 V); runs stop at 85 C | high | zm_pdc ties tail, emid, qp and qn to rfcm in power-down; a 20 ps step limit in the vce bench | vce_powerdown | CI, same runs | met; every run reaches its end |
+| V9 | the trim settles 60-90 ns after en | medium | 40 uA reference, 1 um units | trim bench, t_trim_settle_ns (printed) | CI, all corners | 11-21 ns over corners and crossings |
+| V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | noise, ss_cold | 26.8 dB, printed |
+| V11 | the trim DAC is dead | high | the reference diode's drain is the port itrim | trim_bits, trim_reach, trim_monotonic (project rows); fault trim_reference_open | CI | met; the planted dead trim fails trim_reach |
+| V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 3) | function | CI, all four corners | met |
