@@ -45,55 +45,73 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ## 2. Results
 
-Each figure below comes from the named bench at the named corner on the schematic view
-(estimated wire loads, kit models from signoff), run by `signoff sim` or `signoff run` on
-signoff/zanda_mixer.toml. The limits are the specification's.
+Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in this
+revision's clean-clone CI: the named bench at the four corners (tt 3.3 V 27 C, ss_cold
+3.0 V -40 C, ss_hot 3.0 V 85 C, ff_cold 3.6 V -40 C; slow corners with worst-case passives
+and HBTs), kit models from signoff. The view is the schematic with the drawn core
+extracted (capacitance only); the other blocks are simulated from their SPICE netlists with
+estimated wire loads. The limits are the specification's.
 
-The following table gives, for every row of the specification, the worst figure over
-the corners that the row is held at (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C,
-ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs), from the `signoff run`
-of this revision's CI; the vce and noise rows are from `signoff sim` of their benches at all
-four corners after the last change to those benches.
+The following table gives, for every row of the specification, the worst figure over the
+corners that the row is held at.
 
 | row | limit | figure | worst at | bench | status |
 |---|---|---|---|---|---|
 | function_tt | 0 checks failed | 0 | tt | function | met |
 | function | 0 checks failed | 0 at every corner | all four | function | met |
-| conversion_gain | >= 8 dB | 9.28 dB (tt 9.67 dB) | ss_hot | gain | met |
-| dc_linearity | <= 1 % FS | 0.60 % (tt 0.46 %) | ss_hot | dclin | met |
-| dc_linearity_mismatch | <= 1 % FS, 10 samples | 5.63 %, mid trim code | tt, sample 1 | dclin | unmet, pending (trim search) |
-| switching_factor | -1 to +1 dB | -0.28 dB (range -0.28 to -0.16) | tt | tmgain | met |
-| wake_up | <= 100 ns | 27.8 ns | ss_hot | wake | met |
-| pd_current | <= 1 uA at 85 C, 3.6 V | 0.045 uA | ff_cold | ipd | met |
-| active_current | <= 17 mA at tt | 11.96 mA | tt | iact | met |
-| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 2.58 V; the run at ff_cold, 85 C stops (timestep too small) | ff_cold, -40 C | vce | unmet, pending |
-| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.498 V where measured; not measured at ff_cold, 85 C (timestep too small), where a run with a 20 ps step gave 1.59 V | tt, 85 C | vce | pending |
+| conversion_gain | >= 8 dB | 9.11 dB (tt 9.56 dB) | ss_hot | gain | met |
+| dc_linearity | <= 1 % FS | 0.956 % (tt 0.681 %) | ss_hot | dclin | met |
+| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.730 %, trimmed; untrimmed up to 2.76 % | tt, sample 4 | dclin | met |
+| switching_factor | -1 to +1 dB | -0.34 dB (range -0.34 to -0.22) | tt | tmgain | met |
+| wake_up | <= 100 ns | 28.9 ns | ss_hot | wake | met |
+| pd_current | <= 1 uA at 85 C, 3.6 V | 0.051 uA, worst of three control states | ff_cold | ipd | met |
+| active_current | <= 17 mA at tt | 12.23 mA | tt | iact | met |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.480 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, 85 C | vce | met |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.200 V | ss_cold and ss_hot, -40 C | vce | met |
 | iip3 | >= 0 dBm (model) | not built | | model | pending |
 | model_agreement | -1 to +1 dB (model) | not built | | model | pending |
-| nf_dsb (stretch) | <= 18 dB, estimate | 23.7 dB at tt, 24.6 dB at ss_hot; not measured at -40 C (no valid operating point) | ss_hot | noise | unmet, printed |
-| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 23.4 mV | tt | offset | unmet, printed |
+| nf_dsb (stretch) | <= 18 dB, estimate | 27.9 dB (tt 27.0 dB) | ss_hot | noise | unmet, printed |
+| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 69.5 mV | tt | offset | unmet, printed |
 | seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
 
-The test-mode DC transfer at typical, from the dclin bench of the same run, is drawn in
-doc/dclin_tt.png (made by doc/plot_dclin.py from the bench's data file).
+The project's own rows, in the same run, are given in the following table.
+
+| row | limit | figure | worst at | bench | status |
+|---|---|---|---|---|---|
+| trim_reach | >= 27 mV | 43.9 mV | ff_cold | trim | met |
+| trim_bits | <= 0.5 LSB | 0.089 LSB | ff_cold | trim | met |
+| trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.351 LSB | tt, sample 9 | trim | met |
+| trim_monotonic | <= 1 LSB, 10 samples | 0.719 LSB | tt, sample 9 | trim | met |
+| trim_output_monotonic | 0 steps | 0 | every corner | trim | met |
+| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 0.855 % | tt, sample 4 | dclin_held | met |
+| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 1.030 % | tt, sample 6 | dclin_held | unmet, pending |
+| wcomp_offset | <= 10 mV at the IF pins | 0.084 mV | ss_hot | wcomp_vos | met |
+| wcomp_offset_mismatch | <= 10 mV, 10 samples | 3.47 mV | tt, sample 3 | wcomp_vos | met |
+
+Other figures of the same run: test-mode DC gain 4.60 (ss_hot) to 5.04 (ss_cold); trim
+codes found in the 10 mismatch samples 28 to 37 (nominal parts 32 at every corner); the
+trim settles 10-21 ns after en (trim); the differential IF output of the wake bench is
+settled at once in mixing mode, where the quad chops any trim offset (wake). The noise
+figure is an estimate from .noise with the LO held static in test mode, because ngspice
+has no periodic noise analysis; the bench names what it leaves out. The untrimmed IF
+offset grew from 30 mV (offset, tt, 20 samples, before the comparator's rework and the
+ordered wake) to 69 mV; its cause has not been traced.
+
+The test-mode DC transfer at typical is drawn in doc/dclin_tt.png (made by
+doc/plot_dclin.py from the bench's data file; the picture is from the first revision).
 
 ![Test-mode DC transfer at tt](doc/dclin_tt.png)
 
-The noise figure is an estimate from .noise with the LO held static in test mode,
-because ngspice has no periodic noise analysis. Other figures of the same run: DC gain
-4.94 at tt (4.69 at ss_hot, 5.12 at ss_cold, tmgain), test-mode tail sink at 0.31 V and
-converter mid-tail at 0.20 V at ss_cold (dclin).
-
 ### Drawn core
 
-zm_core (converter pair, split RY, tanh^-1 diodes, lower pair, quad, RL loads) is drawn
-by layout/zm_core.py from the kit's KLayout PCells (`make layout`; the GDS is built, never
-committed) and is 195.8 x 74.7 um (14613 um2). The diodes and the lower pair share one
-2 x 8 common-centroid array; the converter pair and the quad are ABBA rows; RY and RL
-are each a pair between two dummies tied to vss. signoff/core.toml (kind analog) finds
-no DRC violation and an LVS match of 28 devices and 17 ports, and holds the cell alone
-to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal bias and
-LO-level stand-ins, extracted, capacitance only):
+zm_core is drawn by layout/zm_core.py from the kit's KLayout PCells (`make layout`; the
+GDS is built, never committed) and is 195.8 x 74.7 um (14613 um2). The diodes and the
+lower pair share one 2 x 8 common-centroid array; the converter pair and the quad are ABBA
+rows; RY and RL are each a pair between two dummies tied to vss. signoff/core.toml (kind
+analog) finds no DRC violation and an LVS match of 28 devices and 17 ports, and holds the
+cell alone to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal
+bias and LO-level stand-ins, extracted, capacitance only); its last line in the CI run
+was SIGNOFF PASS.
 
 | corner | core_dclin.dev_pct_fs | limit |
 |---|---|---|
@@ -101,11 +119,15 @@ LO-level stand-ins, extracted, capacitance only):
 | ss_cold, 3.0 V, -40 C | 0.032 % | <= 1 % |
 | ff_cold, 3.6 V, -40 C | 0.245 % | <= 1 % |
 
-signoff/zanda_mixer.toml now simulates the extracted core inside the whole mixer. At tt
-(`signoff sim`, no mismatch): dclin 0.658 % on the extracted core against 0.658 % on the
-schematic with estimated wire loads; gain 9.64 dB against 9.69 dB.
+Against the schematic with estimated wire loads, the extracted core gave the same dclin
+figure at tt (0.658 %) and 0.04 dB less conversion gain (9.64 against 9.69 dB; `signoff
+sim`, tt, before the trim and comparator work).
 
 ![zm_core layout](doc/zm_core_layout.png)
+
+The range crossings that the four corners do not hold are recorded in doc/crossings.md
+(`make crossings`, outside CI); dclin misses there at best-case passives with slow devices
+at 3.0 V and -40 C (1.55 %), listed in signoff/pending.
 
 ## 3. Pins
 
@@ -160,29 +182,34 @@ window moved 20 % beyond the typical output, which must fail.
 ## 5. Use
 
 The project needs the machine's sign-off command `signoff`, ngspice 45 with the IHP
-SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with numpy and pytest. `signoff` is the
+SG13G2 kit under $PDK_ROOT, KLayout (the layout script runs on its Python module, the
+picture on the program), GNU make and Python 3 with numpy and pytest. `signoff` is the
 project's sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the list signoff/pending.
 
-    make sim     # the function and gain benches at typical, with their figures
-    make test    # the measurement tests, then signoff run on each configuration in signoff/
-    make blocks  # the block benches of the limiter, level shifter and comparator (CORNER=tt)
+    make sim        # the function and gain benches at typical, with their figures
+    make layout     # the drawn core's GDS (build/gds) and its picture
+    make test       # the measurement tests, then signoff run on each configuration in signoff/
+    make blocks     # the block benches of the limiter, level shifter and comparator (CORNER=tt)
+    make crossings  # each block's shortest bench at the range crossings, outside CI
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending.
-On the 8-core machine of this revision, .ci/run on a clean clone with an empty HOME took
-27 minutes (1643 s) of wall time, of which the sign-off took 167 minutes of CPU; its last
-line was SIGNOFF OPEN, with every failing item on signoff/pending. On a 2-core machine
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
+machine of this revision, .ci/run on a clean clone with an empty HOME took 34 minutes
+(2014 s) of wall time, over the 30 minutes that CI aims at; the dclin bench with its trim
+search, the held-code bench and the 20 ps vce runs added most of it. On a 2-core machine
 expect about three times the wall time.
 
 ## 6. Files
 
+The project's folders are given in the following table.
+
 | path | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block |
-| benches/ | plain ngspice decks of the rows, block benches, meas.py (the measurements the decks hand over) |
-| benches/function_stim.py | writes benches/function_stim.inc, the test-mode schedule of the function bench |
-| signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
+| benches/ | plain ngspice decks of the rows, block benches, the trim search (trim_search.inc), meas.py (the measurements the decks hand over) |
+| benches/function_stim.py, benches/trim_stim.py | write function_stim.inc and trim_stim.inc, the schedules of the function and trim benches |
+| benches/blocks.toml, benches/crossings.toml | configurations for `make blocks` and `make crossings`, outside CI |
+| signoff/ | the sign-off configurations (zanda_mixer.toml, core.toml), the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests of meas.py; tests/faults/ holds the planted faults |
 | layout/ | zm_core.py draws the core from the kit's PCells; plot.py draws doc/zm_core_layout.png |
-| docs/ | review table, design notes, the DC-transfer plot and its script (needs matplotlib) |
-| doc/design_review.rst | the plan's review cases and where each is covered |
+| doc/ | review table (review.md), design notes, range crossings, the plots and their scripts |

@@ -174,29 +174,49 @@ These were met on the block benches (benches/blocks.toml, `make blocks`).
     the middle value was kept.
 41. **The windows rejected good parts (review V12).** They were +-10 % around the typical
     DC gain, while the gain moves about +-8 % over corners and crossings. Fix: windows from
-    the specification's 8 dB (README, section 4).
+    the specification's 8 dB (README, section 4). The spread was split into its factors at
+    the pins (a scratch +-50 mV deck over 14 corners, not committed): the converter's
+    degeneration factor Idc RY / (Idc RY + 2VT + about 18 mV of extrinsic terms) moves
+    +-3 %, because 2VT grows 54 % from -40 to 85 C while the drops grow 14 %, and the drops
+    follow rppd; the current gain moves +-3.6 % (beta, and the mid-tail sink losing more
+    current than the tail sink at 3.0 V and -40 C); the followers' output resistance
+    against the 1 kohm half-load moves +-1.7 %. Narrowing it (a PTAT part in Idc, headroom
+    for the mid-tail sink, more follower current) is left for the next revision.
+
+42. **Comparator sizing (wcomp_vos and scratch decks, tt).** The first preamp (48u/1u at
+    about 0.3 V overdrive) gave a gain of 7.6; 15 uA a side into a 192u/1u pair and 60 kohm
+    loads give 15.5. The first sizing read 10.4 mV worst and 3.5 mV sigma over 10 samples,
+    from the absolute width draw of 1 um rppd branches and the 3 nm length draw at
+    L = 0.5 um; 4 um branches and L = 1 um give 1.6 mV sigma and 4.4 mV worst.
+43. **The offset bench read stale levels, then no figure in 3 of 10 samples (wcomp_vos,
+    tt).** Loop vectors lived in the plot that each transient replaced; and the 25 ohm IF
+    source into 2 kohm put the pins 24 mV under the level, outside the bisection's
+    bracket. Fix: loop state in shell variables, and the IF source scaled by 1.025.
+44. **A failing window read "inside" at ss_hot (function, 80 ns slots).** The summing nodes
+    and the preamp drains, which feed back through the pair's Cgd, take about 40 ns after
+    a threshold step. Fix: 100 ns slots, the failing window set 35 ns before its strobe.
 
 ## 6. Drawn core
 
-42. **DRC pSD.m and Rsil.d (core.toml, drc).** A substrate tie 2 um above each RY dummy came
+45. **DRC pSD.m and Rsil.d (core.toml, drc).** A substrate tie 2 um above each RY dummy came
     too close to the poly of the lowest RL dummy. Fix: the dummies are tied by metal.
-43. **LVS: dummies reached vss only through the substrate (core.toml, lvs).** Fix: each
+46. **LVS: dummies reached vss only through the substrate (core.toml, lvs).** Fix: each
     dummy's two ends are joined on Metal2 along its body and tied to vss on metal.
-44. **LVS: the schematic held ideal elements (core.toml, lvs).** These were the estimated
+47. **LVS: the schematic held ideal elements (core.toml, lvs).** These were the estimated
     wire loads of zm_core. Fix: removed from the drawn cell; extraction gives them.
-45. **Conversion gain 0.13 dB below the schematic (gain, tt, extracted: 9.56 against
+48. **Conversion gain 0.13 dB below the schematic (gain, tt, extracted: 9.56 against
     9.69 dB).** In the first track order ca and cb were neighbours (16 fF between them) and
     each differential pair's tracks differed by 4-5 fF. Fix: each pair's tracks mirrored
     about a quiet middle track, within 1.5 fF; 9.64 dB.
-46. **Spacing found while drawing (core.toml, drc).** Two Nx=2 npn13G2 side by side fail
+49. **Spacing found while drawing (core.toml, drc).** Two Nx=2 npn13G2 side by side fail
     pSD.b at 6.5 um pitch and pass at 7.5 um; stacked they fail CntB.h1 and LU.d1 at 5.0 um
     and pass at 6.0 um.
 
 ## 7. Stress on the edges and in power-down
 
-The three entries left open in the previous revision (29-31) are closed by 47, 48 and 50.
+The three entries left open in the previous revision (29-31) are closed by 50, 51 and 53.
 
-47. **Limiter stage 1 at 2.58 V and the lower pair at 1.68-1.80 V on wake (vce, ff_cold at
+50. **Limiter stage 1 at 2.58 V and the lower pair at 1.68-1.80 V on wake (vce, ff_cold at
     -40 C, 3.6 V; review V7).** The tops rose within a few ns while the stage-1 input bias
     still charged the LO coupling capacitors, and the headers opened before the sinks
     drew current, so the tops overshot to 2.9-3.2 V. Fix: the off steering bases hang from
@@ -206,17 +226,17 @@ The three entries left open in the previous revision (29-31) are closed by 47, 4
     pair 0.37-0.62 V. A first try with a 7x7 um cap to vss on the divider left 2.35 V, a
     slower header alone left stage 2 at 2.10 V and the quad at 2.29 V (top2 before top1),
     and a cascode opening 4-6 ns after the tops dipped the IF nodes to 1.7 V.
-48. **Quad emitters floating in power-down, 1.50-1.59 V (vce, 85 C, 3.6 V; review V8).**
+51. **Quad emitters floating in power-down, 1.50-1.59 V (vce, 85 C, 3.6 V; review V8).**
     On en falling vls rose to 3.5 V and lifted rfcm to 3.46 V, trapping charge on xp,
     tail, emid and the quad's emitters; and the lower pair's base-collector junctions lift
     the floating emitters while the RF pins are held at the active common mode. Fix: a
     20u/10u enable inverter in zm_rfcm shuts the diode-top header before the sinks stop,
     and zm_pdc ties tail, emid, qp and qn to rfcm in power-down. The quad now stays at
     0.85-0.93 V.
-49. **A board load on rfcm overstressed the converter on wake (review V2).** Fix: a diode
+52. **A board load on rfcm overstressed the converter on wake (review V2).** Fix: a diode
     npn13G2 from vls to rfcm, so vls waits for rfcm; 3 pF plus a 5 pF driver input behind
     100 ohm on rfcm in vce and wake; the converter stays at 0.93-0.98 V.
-50. **vce stopped with "timestep too small" at 85 C, 3.6 V (tt and ff_cold).** It named a
+53. **vce stopped with "timestep too small" at 85 C, 3.6 V (tt and ff_cold).** It named a
     follower diode, or the follower and limiter in runs with self-heating off on the
     followers only; voltages and device temperatures were steady before, and a 1e12 ohm
     shunt on every node did not help. Not found in the circuit. Fix: a 20 ps step limit in

@@ -48,4 +48,4 @@ The following table covers the review of the first revision as built.
 | V9 | the trim settles 60-90 ns after en | medium | 40 uA reference, 1 um units | trim bench, t_trim_settle_ns (printed) | CI, all corners | 11-21 ns over corners and crossings |
 | V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | noise, ss_cold | 26.8 dB, printed |
 | V11 | the trim DAC is dead | high | the reference diode's drain is the port itrim | trim_bits, trim_reach, trim_monotonic (project rows); fault trim_reference_open | CI | met; the planted dead trim fails trim_reach |
-| V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 3) | function | CI, all four corners | met |
+| V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 4) | function | CI, all four corners | met |
