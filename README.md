@@ -194,8 +194,9 @@ everything that failed is on the list signoff/pending.
     make crossings  # each block's shortest bench at the range crossings, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
-machine of this revision, .ci/run on a clean clone with an empty HOME took 34 minutes
-(2014 s) of wall time, over the 30 minutes that CI aims at; the dclin bench with its trim
+machine of this revision, .ci/run on a clean clone with an empty HOME took 35 minutes
+(2107 s) of wall time, over the 30 minutes that CI aims at, and ended in SIGNOFF OPEN
+with every failing item on signoff/pending; the dclin bench with its trim
 search, the held-code bench and the 20 ps vce runs added most of it. On a 2-core machine
 expect about three times the wall time.
 
