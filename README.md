@@ -111,7 +111,8 @@ rows; RY and RL are each a pair between two dummies tied to vss. signoff/core.to
 analog) finds no DRC violation and an LVS match of 28 devices and 17 ports, and holds the
 cell alone to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal
 bias and LO-level stand-ins, extracted, capacitance only); its last line in the CI run
-was SIGNOFF PASS.
+was SIGNOFF PASS. The figures below are from `signoff run signoff/core.toml`; the CI run
+gave the same at ss_cold and ff_cold.
 
 | corner | core_dclin.dev_pct_fs | limit |
 |---|---|---|

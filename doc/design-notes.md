@@ -242,3 +242,29 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     shunt on every node did not help. Not found in the circuit. Fix: a 20 ps step limit in
     the vce bench (20 points an LO period, as the tone measurement uses); 20 ps and 10 ps
     agree. Self-heating, mismatch and tolerances are unchanged.
+
+## 8. Open
+
+57. **DC linearity 1.55 % at a range crossing (dclin, rbcs_ss_cold: best-case passives,
+    slow devices, 3.0 V, -40 C; `make crossings`).** Every rsil drop is iref R_rppd, so it
+    follows the rppd corner (the V/R reference reads 0.419 V against 0.494 V at tt), and
+    the converter's mid-tail sink, at 0.36 V, loses another 9 % of its current: Idc RY
+    falls 23 % and the converter's own VBE bends both ends of the transfer. Not mended
+    yet: a reference that does not follow rppd, or a mid-tail sink with less saturation
+    voltage. Listed as crossings in signoff/pending.
+58. **The held code missed at 85 C in one sample (dclin_held, tt at 85 C, 10 samples: 1.03 %,
+    sample 6; CI).** The comparator's summing chains load the IF followers in test mode,
+    and at 85 C that costs about 0.1-0.2 % of full scale (0.84 % worst of 10 before the
+    comparator's rework, with other draws). One attempt recorded: 31 kohm chains, which
+    gave a wrong verdict at ss_hot (note 40). Next: stiffer followers, or lighter chains
+    with a longer settle. Listed in signoff/pending.
+59. **Untrimmed IF offset 69 mV at 3 sigma (offset, tt, 20 samples, CI; stretch row).** It
+    read 30 mV in the same bench before the ordered wake, zm_pdc and the comparator's rework
+    were merged. The comparator is off outside test mode, so the cause lies elsewhere; it
+    has not been traced.
+60. **The gain screen failed 3 of 10 mismatch samples at the mid trim code (function, tt,
+    10 samples, first comparator cut).** Their own input offset (-28 to +36 mV) put the
+    readings outside the windows; the comparator agreed with the pin voltages. The screen
+    must run after the trim; the function bench still holds the mid code and was not rerun
+    under mismatch on the final comparator.
+

@@ -38,7 +38,7 @@ The following table covers the review of the first revision as built.
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
 | V1 | comparator offset 30-35 mV sigma at the IF pins, beside +-24 mV windows | high | IF and threshold pins summed through matched 31 kohm rppd branches ahead of a gain-15 preamp; no 1/6 divider | wcomp_offset, wcomp_offset_mismatch (project rows, 10 samples) | CI, all corners and tt 10 samples | met (figures in the README) |
-| V2 | a board load on rfcm overstresses the converter on wake | high | the diode tops wait for rfcm: a diode npn13G2 from vls to rfcm; vce and wake load rfcm with 3 pF plus a 5 pF driver input behind 100 ohm | vce_active, wake_up | CI, all corners | met; converter 0.93-0.98 V on wake |
+| V2 | a board load on rfcm overstresses the converter on wake | high | the diode tops wait for rfcm: a diode npn13G2 from vls to rfcm; vce and wake load rfcm with 3 pF plus a 5 pF driver input behind 100 ohm | vce_active, wake_up | CI, all corners | met; the converter reads 0.93-0.98 V on wake (vce, `signoff sim`, all corners at 3.6 V, -40 and 85 C, before the comparator's rework) |
 | V3 | tm high with en low draws 62 uA in power-down | high | zm_ctl gates tm with en, so every control acts only through enh | pd_current (ipd prints the worst of three control states) | CI, all corners at 85 C, 3.6 V | met |
 | V4 | the trim reaches only 2.6-3 sigma of the cell offset | medium | a sixth bit: +-31.5 mV in 1 mV steps | trim_reach (project row), dclin's trim_code | CI, all corners | met: at least 43.9 mV (ff_cold) against 27 mV; codes of 10 samples spread with 2.35 sigma |
 | V5 | with vdd12 absent the level shifters may read 1 and wake the mixer | high | a PMOS keeper on the en shifter's x node, so en reads 0 without vdd12 | pd_current, state "vdd12 absent, then raised late" | CI | met; before the fix 10.6-12.2 mA (ipd, 85 C, 3.6 V) |
@@ -46,6 +46,6 @@ The following table covers the review of the first revision as built.
 | V7 | limiter stage 1 at 2.58 V and lower pair at 1.68 V on wake | high | headers open about 3 ns after the sinks; off steering bases hang from top1; cascode gate ramps | vce_active | CI, all corners, -40 and 85 C, 3.6 V | met |
 | V8 | quad emitters float in power-down (1.50-1.59 V); runs stop at 85 C | high | zm_pdc ties tail, emid, qp and qn to rfcm in power-down; a 20 ps step limit in the vce bench | vce_powerdown | CI, same runs | met; every run reaches its end |
 | V9 | the trim settles 60-90 ns after en | medium | 40 uA reference, 1 um units | trim bench, t_trim_settle_ns (printed) | CI, all corners | 10-21 ns over corners and crossings |
-| V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | noise, ss_cold | 26.8 dB, printed |
+| V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | CI, noise at all four corners | a figure at every corner, 25.8 (ff_cold) to 27.9 dB (ss_hot), printed |
 | V11 | the trim DAC is dead | high | the reference diode's drain is the port itrim | trim_bits, trim_reach, trim_monotonic (project rows); fault trim_reference_open | CI | met; the planted dead trim fails trim_reach |
 | V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 4) | function | CI, all four corners | met |
