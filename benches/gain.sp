@@ -12,9 +12,10 @@ Rsn   srn   rfn 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 10p 260n 0 20p uic
+tran 10p 160n 0 20p uic
 
-* fundamental over two IF periods (60-260 ns), after the wake
+* fundamental over one IF period (60-160 ns), after the wake: every tone is periodic
+* in it (RF 245, LO 244 and IF 1 periods)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 set wr_singlescale

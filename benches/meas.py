@@ -471,6 +471,67 @@ def cmd_trim(o):
             (o.name + "_out_reversals", reversals)]
 
 
+# ---- model: cubic fit, IF pole, two-tone intercept ---------------------------
+def cubic_fit(x, y):
+    """y = a0 + a1 x + a2 x^2 + a3 x^3 by least squares; (a0, a1, a2, a3)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y):
+        raise MeasError("x and y have different lengths")
+    if len(x) < 6:
+        raise MeasError(f"too few points: {len(x)} for a cubic, need at least 6")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasError("non-finite point in the sweep")
+    scale = float(np.max(np.abs(x)))
+    if scale == 0 or np.unique(x).size < 4:
+        raise MeasError("the sweep does not vary x")
+    u = x / scale                                  # conditioned on [-1, 1]
+    coef, *_ = np.linalg.lstsq(np.vander(u, 4, increasing=True), y, rcond=None)
+    return tuple(float(c / scale ** k) for k, c in enumerate(coef))
+
+
+def pole_hz(f, mag):
+    """First frequency where |H| falls to |H(f[0])|/sqrt(2), log-interpolated."""
+    f = np.asarray(f, dtype=float)
+    mag = np.abs(np.asarray(mag, dtype=float))
+    if len(f) < 2 or len(f) != len(mag) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasError("need rising positive frequencies, one magnitude each")
+    if mag[0] <= 0:
+        raise MeasError("zero response at the lowest frequency")
+    below = np.flatnonzero(mag < mag[0] / math.sqrt(2))
+    if below.size == 0:
+        raise MeasError(f"no -3 dB point up to {f[-1]:.3g} Hz")
+    k = int(below[0])
+    l0, l1 = math.log(mag[k - 1] / mag[0]), math.log(mag[k] / mag[0])
+    r = (math.log(1 / math.sqrt(2)) - l0) / (l1 - l0)
+    return float(math.exp(math.log(f[k - 1]) + r * (math.log(f[k]) - math.log(f[k - 1]))))
+
+
+def dbm_50(a_diff_peak):
+    """Power of a differential sine of peak a in 50 ohm, dBm."""
+    if not a_diff_peak > 0:
+        raise MeasError("zero tone amplitude: no power")
+    return 10 * math.log10(a_diff_peak ** 2 / (2 * 50.0) / 1e-3)
+
+
+def two_tone(t, y, f1, f2, t0, t1):
+    """Mean fundamental and the worse third-order product of tones f1 < f2 in y."""
+    if not 0 < f1 < f2:
+        raise MeasError("tones must satisfy 0 < f1 < f2")
+    f_lo, f_hi = 2 * f1 - f2, 2 * f2 - f1
+    if f_lo <= 0:
+        raise MeasError("2 f1 - f2 is not a positive frequency")
+    a1, a2, i_lo, i_hi = tones(t, [y] * 4, [f1, f2, f_lo, f_hi], t0, t1)
+    return (a1 + a2) / 2, max(i_lo, i_hi)
+
+
+def iip3_dbm(p_tone_dbm, a_fund, a_im3):
+    """Input intercept: P_tone + (fundamental - IM3, dB) / 2."""
+    if not (a_fund > 0 and a_im3 > 0):
+        raise MeasError("zero fundamental or IM3: no intercept")
+    return p_tone_dbm + 10 * math.log10(a_fund / a_im3)
+
+
 def finite(s):
     v = float(s)
     if not math.isfinite(v):

@@ -2,7 +2,7 @@
 *
 * Two transients from power-up: first test mode with the tester's DC ramped through
 * +-200 mV over 100-300 ns (LO off, the slope of the line is the DC gain), then mixing
-* with the -30 dBm tone (the gain over 60-260 ns). tmode selects between them.
+* with the -30 dBm tone (the gain over 60-160 ns, one IF period). tmode selects between them.
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/trim_mid.inc
 .include $ROOT/benches/idle_th.inc
@@ -46,7 +46,7 @@ wrdata tmgain_dc.dat vrf vif
 
 alterparam tmode = 0
 reset
-tran 10p 260n 0 20p uic
+tran 10p 160n 0 20p uic
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata tmgain_rf.dat vif vrf

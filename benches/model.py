@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# model.py  model bench: block runs, then the real-number model
+# ---------------------------------------------------------------------------
+"""The model bench, a command bench of signoff (bench `model`).
+
+At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR):
+
+1. benches/model_dc.sp: the test-mode DC transfer at both polarities and a second trim
+   code, and the IF response. A least-squares cubic per polarity gives G, C3 and the
+   offsets; the code step gives K_TRIM; the AC sweep's -3 dB point gives F_IF.
+2. benches/model_tran.sp: from power-down with the LO and the -30 dBm tone: the IF common
+   mode gives T_WAKE, V_CM and V_CM_PD; one IF period the transistors' conversion gain.
+3. model/zanda_mixer.sv in Icarus (benches/model_tb.sv) with those parameters: the same
+   tone (the RF pin amplitude of step 2) gives the model's conversion gain; two tones
+   1 MHz apart at two levels 6 dB apart give IM3, whose 3:1 slope is checked before the
+   intercept is quoted.
+
+Prints iip3_dbm (two tones, referred to the differential pin voltage in 50 ohm, from the
+higher level), cg_err_db (model less transistors) and the parameters. Writes
+model_params.json for `make model-sweep`. Exits 1 and prints no figure when a
+simulation fails or a figure cannot be measured.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import meas  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F_RF, F_LO, F_IF = 2.45e9, 2.44e9, 10e6
+T_EN = 10.1e-9              # en's edge ends
+T0, T1 = 60e-9, 160e-9      # one IF period after the wake
+TOL_WAKE = 0.01             # V, as the wake row
+TRIM_STEP = 8               # codes between the two DC transfers at pol = 1
+TONE_SPACING = 1e6          # Hz
+IM3_DBC = -50               # aimed IM3 at the higher two-tone level
+A_MAX = 0.1                 # V per tone: two tones stay within the fitted +-200 mV
+SLOPE_TOL = 0.2             # IM3 against level, dB/dB about 3
+REC_TWO = (100e-9, 1100e-9) # two-tone record: after the wake, 1 us of whole periods
+DT = 1e-12                  # model step
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    """A simulation that failed."""
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return v
+
+
+# ---- transistors -------------------------------------------------------------
+def ngspice(deck, wd, outputs):
+    """Run a deck of benches/ against signoff's header and netlist; check its files."""
+    name = os.path.splitext(os.path.basename(deck))[0]
+    with open(os.path.join(ROOT, deck), encoding="ascii") as f:
+        body = f.read().split("\n", 1)[1]
+    run = os.path.join(wd, name + ".sp")
+    with open(run, "w", encoding="ascii") as f:
+        f.write(f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
+                f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+                + body)
+    for o in outputs:
+        if os.path.exists(os.path.join(wd, o)):
+            os.remove(os.path.join(wd, o))
+    log = os.path.join(wd, name + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", run], cwd=wd, stdout=f, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, ROOT=ROOT)).returncode
+    with open(log, encoding="ascii", errors="replace") as f:
+        text = f.read()
+    bad = ERROR_LINE.search(text)
+    if rc != 0 or bad:
+        why = f"exit {rc}" if rc else f"'{bad.group(0).strip()}'"
+        raise BenchError(f"ngspice {name}: {why}; see {log}")
+    for o in outputs:
+        if not os.path.exists(os.path.join(wd, o)):
+            raise BenchError(f"ngspice {name} wrote no {o}; see {log}")
+    return text
+
+
+def logged(text, name):
+    found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise meas.MeasError(f"{name} printed {len(found)} times, expected once")
+    return float(found[0])
+
+
+def dc_parameters(wd):
+    files = ["model_dc_pol1.dat", "model_dc_pol0.dat", "model_dc_trim.dat", "model_ac.dat"]
+    text = ngspice("benches/model_dc.sp", wd, files)
+    fits = {}
+    for key in ("pol1", "pol0", "trim"):
+        path = os.path.join(wd, f"model_dc_{key}.dat")
+        tab = meas.read_wrdata(path)
+        fits[key] = meas.cubic_fit(meas.column(tab, "vrf", path), meas.column(tab, "vif", path))
+    p1, p0, tr = fits["pol1"], fits["pol0"], fits["trim"]
+    if not (p1[1] > 0 > p0[1]):
+        raise meas.MeasError(f"pol does not flip the DC gain: {p1[1]:.4g} at pol 1, "
+                             f"{p0[1]:.4g} at pol 0")
+    path = os.path.join(wd, "model_ac.dat")
+    tab = meas.read_wrdata(path)
+    return {
+        "G": (p1[1] - p0[1]) / 2,
+        "C3": (p1[3] / p1[1] + p0[3] / p0[1]) / 2,
+        "V_LO": (p1[0] - p0[0]) / 2,
+        "V_IF": (p1[0] + p0[0]) / 2,
+        "K_TRIM": (tr[0] - p1[0]) / TRIM_STEP,
+        "F_IF": meas.pole_hz(meas.column(tab, "frequency", path),
+                             meas.column(tab, "hif", path)),
+        "V_RFCM": logged(text, "rfcm_v"),
+    }
+
+
+def tran_figures(wd):
+    ngspice("benches/model_tran.sp", wd, ["model_tran.dat"])
+    path = os.path.join(wd, "model_tran.dat")
+    tab = meas.read_wrdata(path)
+    t = meas.time_axis(tab, path)
+    cm = meas.column(tab, "cm", path)
+    cg, _, a_rf = meas.gain_db(t, meas.column(tab, "vif", path), meas.column(tab, "vrf", path),
+                               F_IF, F_RF, T0, 1)
+    t_wake = meas.settle(t, cm, T_EN, TOL_WAKE, 1 / F_LO, T1 - T0)
+    v_cm = meas.mean(t, cm, T0, T1)
+    v_pd = meas.mean(t, cm, 5e-9, 9.5e-9)
+    if t_wake <= 0 or abs(v_pd - v_cm) <= TOL_WAKE:
+        raise meas.MeasError(f"no wake to model: {1e9 * t_wake:.3g} ns from "
+                             f"{v_pd:.4g} V to {v_cm:.4g} V")
+    return cg, a_rf, {"T_WAKE": t_wake, "V_CM": v_cm, "V_CM_PD": v_pd}
+
+
+# ---- the model -----------------------------------------------------------------
+def compile_model(params, wd):
+    vvp = os.path.join(wd, "model_tb.vvp")
+    args = ["iverilog", "-g2012", "-s", "model_tb", "-o", vvp]
+    for k, v in sorted(params.items()):
+        args += ["-P", f"model_tb.{k}={v:.12g}"]
+    args += [os.path.join(ROOT, "benches/model_tb.sv"), os.path.join(ROOT, "model/zanda_mixer.sv")]
+    r = subprocess.run(args, cwd=wd, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        raise BenchError(f"iverilog: exit {r.returncode}: {r.stderr.strip()[:400]}")
+    return vvp
+
+
+def run_model(vvp, wd, out, a1, a2, f1, f2, t_rec, t_end, every):
+    path = os.path.join(wd, out)
+    if os.path.exists(path):
+        os.remove(path)
+    args = ["vvp", "-n", vvp, f"+a1={a1:.12g}", f"+a2={a2:.12g}", f"+f1={f1:.12g}",
+            f"+f2={f2:.12g}", f"+t_rec={t_rec:.12g}", f"+t_end={t_end:.12g}",
+            f"+every={every}", f"+out={out}"]
+    r = subprocess.run(args, cwd=wd, capture_output=True, text=True)
+    if r.returncode != 0 or "$finish" not in r.stdout + r.stderr:
+        raise BenchError(f"vvp {out}: exit {r.returncode}: {(r.stdout + r.stderr).strip()[:400]}")
+    tab = meas.read_wrdata(path)
+    return meas.time_axis(tab, path), tab
+
+
+def model_figures(params, a_rf, wd):
+    vvp = compile_model(params, wd)
+    t, tab = run_model(vvp, wd, "model_one.dat", a_rf, 0.0, F_RF, F_RF + TONE_SPACING,
+                       T0, T1, 2)
+    cg, _, _ = meas.gain_db(t, tab["vif"], tab["vrf"], F_IF, F_RF, T0, 1)
+
+    # two tones: the higher level aims IM3 at IM3_DBC from the fitted cubic
+    a_ip3 = math.sqrt(4 / (3 * abs(params["C3"]))) if params["C3"] else math.inf
+    a_hi = min(A_MAX, a_ip3 * 10 ** (IM3_DBC / 40))
+    levels = []
+    for k, a in enumerate((a_hi, a_hi / 2)):
+        t, tab = run_model(vvp, wd, f"model_two{k}.dat", a, a, F_RF, F_RF + TONE_SPACING,
+                           *REC_TWO, 10)
+        fund, im3 = meas.two_tone(t, tab["vif"], F_IF, F_IF + TONE_SPACING, *REC_TWO)
+        levels.append((meas.dbm_50(a), fund, im3))
+    (p_hi, f_hi, i_hi), (p_lo, f_lo, i_lo) = levels
+    slope = (20 * math.log10(i_hi / i_lo)) / (p_hi - p_lo)
+    if abs(slope - 3) > SLOPE_TOL:
+        raise meas.MeasError(f"IM3 rises {slope:.3f} dB/dB between {p_lo:.1f} and "
+                             f"{p_hi:.1f} dBm, not 3: at the numerical floor or compressed")
+    return cg, meas.iip3_dbm(p_hi, f_hi, i_hi), meas.iip3_dbm(p_lo, f_lo, i_lo), slope, p_hi
+
+
+def main():
+    try:
+        wd = env("SIGNOFF_DIR")
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"missing tool: {tool}")
+        params = dc_parameters(wd)
+        cg_tr, a_rf, wake = tran_figures(wd)
+        params.update(wake)
+        params["DT"] = DT
+        cg_model, iip3, iip3_lo, slope, p_hi = model_figures(params, a_rf, wd)
+    except (BenchError, meas.MeasError) as e:
+        print(f"model.py: {e}", file=sys.stderr)
+        return 1
+    with open(os.path.join(wd, "model_params.json"), "w") as f:
+        json.dump(dict(params, corner=os.environ.get("SIGNOFF_CORNER"), cg_tr_db=cg_tr,
+                       a_rf=a_rf), f, indent=1)
+    figures = [("iip3_dbm", iip3), ("cg_err_db", cg_model - cg_tr),
+               ("cg_model_db", cg_model), ("cg_tr_db", cg_tr),
+               ("iip3_low_dbm", iip3_lo), ("im3_slope", slope), ("two_tone_dbm", p_hi),
+               ("g_dc", params["G"]), ("c3_per_v2", params["C3"]),
+               ("v_lo_mv", 1e3 * params["V_LO"]), ("v_if_mv", 1e3 * params["V_IF"]),
+               ("k_trim_mv", 1e3 * params["K_TRIM"]), ("f_if_mhz", 1e-6 * params["F_IF"]),
+               ("t_wake_ns", 1e9 * params["T_WAKE"]), ("v_cm_v", params["V_CM"]),
+               ("v_cm_pd_v", params["V_CM_PD"])]
+    for n, x in figures:
+        if not math.isfinite(x):
+            print(f"model.py: non-finite {n}", file=sys.stderr)
+            return 1
+    for n, x in figures:
+        print(f"{n} = {x:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
