@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout crossings clean
+.PHONY: all sim test unit signoff pending blocks layout crossings seq clean
 
 all: test
 
@@ -14,6 +14,11 @@ all: test
 sim:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt
+
+# test-mode sequencer in Icarus: self-checking bench around the model, reset test
+seq:
+	bash benches/seq_tb.sh
+	bash benches/seq_reset.sh
 
 # measurement code
 unit:

@@ -7,7 +7,8 @@
 // pol = 1. A polarity passes only when both verdicts read 0 (inside the window):
 // the comparator holds both at 1 until its latch resolves, so a dead comparator or
 // a stuck strobe reads as a fail. done rises with both results and holds them until
-// the next start; tm falls with done.
+// the next start; tm falls with done. A rise counts only after start has read low at a
+// clock edge out of reset, so a start held high through a reset starts nothing.
 //
 // The verdicts are sampled one cycle (20 ns at 50 MHz) after strobe rises: the
 // latch resolves within a few ns, and a latch that has not resolved still reads 1,
@@ -43,7 +44,7 @@ module zm_seq (
     if (!rst_n) begin
       state    <= IDLE;
       count    <= 8'd0;
-      start_q  <= 1'b0;
+      start_q  <= 1'b1;   // a start held high through reset is no rising edge
       tm       <= 1'b0;
       pol      <= 1'b0;
       strobe   <= 1'b0;
