@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout crossings clean
+.PHONY: all sim test unit signoff pending blocks layout crossings flow clean
 
 all: test
 
@@ -55,6 +55,13 @@ crossings:
 	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 \
 	    > build/crossings/$$b.$$c.log 2>&1 || echo "failed: $$b at $$c" >> build/crossings/failed.txt; \
 	  tail -n 3 build/crossings/$$b.$$c.log; done; done
+
+# test-mode sequencer through the stock OpenROAD flow (build/flow): violations, slack
+# and the routed block's picture
+flow:
+	bash flow/run.sh
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/flow/results/ihp-sg13g2/zm_seq/base/6_final.gds \
+	  -rd png=doc/zm_seq_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,7 @@
+# -----------------------------------------------------------------------------
+# fastroute.tcl  global routing layers and capacity
+# -----------------------------------------------------------------------------
+# With the tracks on the cells' grid, 30 % of each layer held back keeps the
+# detailed router's work short.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
