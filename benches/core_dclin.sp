@@ -3,8 +3,9 @@
 * The bias block, the limiter and the cascodes are stand-ins here, as a tester
 * would hold them: ideal tail currents, the quad bases at the LO levels, vls from
 * a low-impedance source, the trim network as its 200 ohm. The RF differential
-* steps -200..+200 mV in 20 mV (as the whole-mixer bench) around xp + 0.25 V; the
-* output is ifnp - ifnn across the core's own loads. Each LO polarity is a sweep.
+* is swept in 2 mV steps past +-200 mV at the pins (as the whole-mixer bench) around
+* xp + 0.25 V; the output is ifnp - ifnn across the core's own loads. Each LO
+* polarity is a sweep; the post script fits the line over +-200 mV at the pins.
 
 * supply and bias stand-ins: 2 mA out of emid, 4 mA out of tail
 Vcc   vcc   0    {vdd}
@@ -47,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * LO polarity 1: loqp high
-dc Vd -0.2 0.2 0.02
+dc Vd -0.208 0.208 0.002
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifnp) - v(ifnn)
 wrdata core_dclin_p1.dat vrf vif
@@ -62,7 +63,7 @@ meas dc vce_conv_1 min vce_c
 * LO polarity 0: loqn high
 alter Vlp dc = -0.4
 alter Vln dc = 0.4
-dc Vd -0.2 0.2 0.02
+dc Vd -0.208 0.208 0.002
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifnp) - v(ifnn)
 wrdata core_dclin_p0.dat vrf vif

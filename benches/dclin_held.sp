@@ -2,7 +2,7 @@
 *
 * A part is trimmed once, at 27 C and 3.3 V (trim_search.inc), and keeps that code at
 * every temperature. This deck measures the trimmed transfer of the same sample at both
-* ends of the temperature range, at the corner's supply, with the staircase of dclin.sp.
+* ends of the temperature range, at the corner's supply, with the DC sweeps of dclin.sp.
 .include $ROOT/benches/dc_tester.inc
 
 .control
@@ -11,25 +11,36 @@ set wr_singlescale
 set wr_vecnames
 .include $ROOT/benches/trim_search.inc
 
-* the held code at -40 C, then at 85 C
-alterparam search = 0
+* the held code at -40 C, then at 85 C, each at pol = 1 and pol = 0
 alterparam vdd = $vdd_text
 alterparam vdd12 = $vdd12_text
 alterparam trim_code = $code
 reset
 option temp = -40
 save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 1n 2760n 0 1n uic
+alter vpol dc = $vdd12_text
+dc vx -0.208 0.208 0.002
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
-wrdata dclin_cold.dat vrf vif
+wrdata dclin_cold_pol1.dat vrf vif
+alter vpol dc = 0
+dc vx -0.208 0.208 0.002
+let vrf = v(rfp) - v(rfn)
+let vif = v(ifp) - v(ifn)
+wrdata dclin_cold_pol0.dat vrf vif
 
 reset
 option temp = 85
 save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 1n 2760n 0 1n uic
+alter vpol dc = $vdd12_text
+dc vx -0.208 0.208 0.002
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
-wrdata dclin_hot.dat vrf vif
+wrdata dclin_hot_pol1.dat vrf vif
+alter vpol dc = 0
+dc vx -0.208 0.208 0.002
+let vrf = v(rfp) - v(rfn)
+let vif = v(ifp) - v(ifn)
+wrdata dclin_hot_pol0.dat vrf vif
 .endc
 .end

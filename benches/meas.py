@@ -8,6 +8,9 @@
                   [--gain-prefix NAME]
                   [--windows T0:T1 ... | --stairs T0:DT:N ...]   (one transient FILE:
                   a sweep a time window, or a staircase read at T0 + k DT)
+                  [--x-max X]   (DC sweeps, one a FILE: the transfer over [-X, X],
+                  resampled on a uniform grid of 1/2000 of the span, so that the line
+                  is the least-squares line of the continuous transfer)
     meas.py wake  FILE --col C --t-start T --tol V --avg T --final-window T [--t-end T]
                   --name NAME
     meas.py tmgain GAIN_FILE DC_FILE --if-col C --rf-col C --x-col C --y-col C
@@ -323,13 +326,36 @@ def sweeps(files, x_col, y_col, windows):
     return out
 
 
+UNIFORM_POINTS = 2001      # resampled grid of a DC sweep over [-X, X]
+
+
+def over_range(x, y, x_max):
+    """y resampled on a uniform grid over [-x_max, x_max]; the sweep must span it."""
+    if not x_max > 0:
+        raise MeasError("the range must be > 0")
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise MeasError("the sweep's x does not rise at every point")
+    if x[0] > -x_max or x[-1] < x_max:
+        raise MeasError(f"the sweep spans [{x[0]:.6g}, {x[-1]:.6g}], not "
+                        f"[{-x_max:.6g}, {x_max:.6g}]")
+    inside = np.count_nonzero((x >= -x_max) & (x <= x_max))
+    if inside < 11:
+        raise MeasError(f"too few points: {inside} inside the range, need at least 11")
+    xs = np.linspace(-x_max, x_max, UNIFORM_POINTS)
+    return xs, np.interp(xs, x, y)
+
+
 def cmd_dclin(o):
     if o.windows and o.stairs:
         raise MeasError("give time windows or staircases, not both")
+    if o.x_max is not None and (o.windows or o.stairs):
+        raise MeasError("a range applies to DC sweep files, not to a transient")
     if o.stairs:
         data = sampled(o.files, o.x_col, o.y_col, o.stairs)
     else:
         data = sweeps(o.files, o.x_col, o.y_col, o.windows)
+    if o.x_max is not None:
+        data = [over_range(x, y, o.x_max) for x, y in data]
     fits = [linfit(x, y) for x, y in data]
     out = [(o.name, max(dev for _, _, dev in fits))]
     out += [(f"{o.name}_{k}", dev) for k, (_, _, dev) in enumerate(fits)]
@@ -567,6 +593,7 @@ def parser():
     d.add_argument("--gain-prefix", type=figure_name, default="gain")
     d.add_argument("--windows", type=window_pair, nargs="+", metavar="T0:T1")
     d.add_argument("--stairs", type=stair, nargs="+", metavar="T0:DT:N")
+    d.add_argument("--x-max", type=finite)
     d.set_defaults(run=cmd_dclin)
 
     w = sub.add_parser("wake", help="settling time of a moving average, ns")

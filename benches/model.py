@@ -202,7 +202,10 @@ def main():
         params["DT"] = DT
         cg_model, iip3, iip3_lo, slope, p_hi = model_figures(params, a_rf, wd)
     except (BenchError, meas.MeasError) as e:
+        # signoff keeps only stdout in the run's log: the reason goes there too, with no
+        # '=' in it, so that it is never read as a figure
         print(f"model.py: {e}", file=sys.stderr)
+        print(f"model.py failed: {str(e).replace('=', ':')}")
         return 1
     with open(os.path.join(wd, "model_params.json"), "w") as f:
         json.dump(dict(params, corner=os.environ.get("SIGNOFF_CORNER"), cg_tr_db=cg_tr,

@@ -3,9 +3,10 @@
 *-------------------------------------------------------------------------------
 * At 27 C and 3.3 V, whatever the corner, a successive approximation over the six
 * trim bits zeroes the even-order bow of the DC transfer, bow = V(+200 mV) + V(-200 mV)
-* - 2 V(0) at pol 1, read through the IF pins. Each trial is a short transient from
-* power-up; the sample keeps its mismatch across the resets. Leaves the code in $code
-* and the corner's supplies and temperature in $vdd_text, $vdd12_text and $temp_text.
+* - 2 V(0) at pol 1, read through the IF pins. Each trial is a DC sweep of the three
+* levels (source vx of dc_tester.inc); the sample keeps its mismatch across the resets.
+* Leaves the code in $code and the corner's supplies and temperature in $vdd_text,
+* $vdd12_text and $temp_text.
 
 * the corner's supplies and temperature, restored after the search
 let vdd_corner = @vcc[dc]
@@ -24,18 +25,17 @@ set hi_known = 0
 while $bit gt 0
   let trial = $code + $bit
   set trial_text = "$&trial"
-  alterparam search = 1
   alterparam trim_code = $trial_text
   alterparam vdd = 3.3
   alterparam vdd12 = 1.2
   reset
   option temp = 27
   save v(ifp) v(ifn)
-  tran 1n 220n 0 1n uic
+  dc vx -0.2 0.2 0.2
   let vif = v(ifp) - v(ifn)
-  meas tran v_zero find vif at=98n
-  meas tran v_pos find vif at=158n
-  meas tran v_neg find vif at=218n
+  let v_neg = vif[0]
+  let v_zero = vif[1]
+  let v_pos = vif[2]
   let bow = v_pos + v_neg - 2*v_zero
   echo "trim trial $trial_text bow $&bow"
   if bow lt 0
@@ -58,11 +58,11 @@ if ($hi_known eq 0) and (next le 63)
   reset
   option temp = 27
   save v(ifp) v(ifn)
-  tran 1n 220n 0 1n uic
+  dc vx -0.2 0.2 0.2
   let vif = v(ifp) - v(ifn)
-  meas tran v_zero find vif at=98n
-  meas tran v_pos find vif at=158n
-  meas tran v_neg find vif at=218n
+  let v_neg = vif[0]
+  let v_zero = vif[1]
+  let v_pos = vif[2]
   let bow = v_pos + v_neg - 2*v_zero
   echo "trim trial $next_text bow $&bow"
   set bow_hi = "$&bow"

@@ -39,12 +39,14 @@ XMtail tail ng  vss  vss  sg13_hv_nmos w=640u l=0.5u ng=64
 XMemid emid ng  vss  vss  sg13_hv_nmos w=320u l=0.5u ng=32
 XMt1   t1   ng  vss  vss  sg13_hv_nmos w=160u l=0.5u ng=16
 XMt2   t2   ng  vss  vss  sg13_hv_nmos w=320u l=0.5u ng=32
-* follower sinks: their drains sit near vcc in power-down, so a series switch
-* stops the 7 uA a side that an off 160u device leaks at 85 C
-XMtbp  tbp  ng  sbp  vss  sg13_hv_nmos w=160u l=0.5u ng=16
-XMtbn  tbn  ng  sbn  vss  sg13_hv_nmos w=160u l=0.5u ng=16
-XMsbp  sbp  enh vss  vss  sg13_hv_nmos w=80u  l=0.45u ng=8
-XMsbn  sbn  enh vss  vss  sg13_hv_nmos w=80u  l=0.45u ng=8
+* follower sinks, 2 mA a side (32 units): the followers swing +-0.47 mA into the
+* 2 kohm load and the comparator's chains, and at 1 mA their VBE bent the test-mode
+* transfer by 0.56 % of full scale at ss_hot. Their drains sit near vcc in power-down,
+* so a series switch stops the leakage of the off devices at 85 C.
+XMtbp  tbp  ng  sbp  vss  sg13_hv_nmos w=320u l=0.5u ng=32
+XMtbn  tbn  ng  sbn  vss  sg13_hv_nmos w=320u l=0.5u ng=32
+XMsbp  sbp  enh vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16
+XMsbn  sbn  enh vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16
 XMtrep trep ng  vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4
 
 * comparator sink, gate passed only in test mode

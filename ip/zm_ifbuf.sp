@@ -2,7 +2,7 @@
 * zm_ifbuf.sp  emitter-follower IF buffer
 *-------------------------------------------------------------------------------
 * Each collector hangs one VBE below vcc, so the follower's VCE is vcc - VBE - V(out)
-* and tracks the IF level. The 1 mA emitter sinks are zm_bias tbp and tbn.
+* and tracks the IF level. The 2 mA emitter sinks are zm_bias tbp and tbn.
 .subckt zm_ifbuf ifnp ifnn ifp ifn enh vcc vss
 XQ11  cfp  ifnp ifp  vss  npn13G2 Nx=2
 XQ12  cfn  ifnn ifn  vss  npn13G2 Nx=2

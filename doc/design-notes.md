@@ -268,3 +268,47 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     must run after the trim; the function bench still holds the mid code and was not rerun
     under mismatch on the final comparator.
 
+
+## 9. The static DC transfer, the model and the sequencer
+
+61. **DC linearity read 13 % low (dclin, every corner).** The staircase had 21 levels of
+    20 mV, and a least-squares line through 21 equal points leans on the ends: for x^3 its
+    slope is sum(x^4)/sum(x^2) = 0.658 against 3/5 for the continuous line, so the worst
+    deviation reads 14 % low. The tester's +-200 mV EMF also reached only +-196.5 mV at the
+    pins. The model bench's static DC sweep at ss_hot (mid code, 2 mV steps) read 1.125 %
+    over +-200 mV at the pins against 0.952 % from the staircase of the same corner;
+    resampled at the staircase's 21 points the static sweep read 0.950 %, so the two agree
+    and the difference is the sampling alone. Fix: dclin, dclin_held and core_dclin sweep
+    the tester's source in DC analyses at 2 mV steps past +-200 mV at the pins, and
+    meas.py fits the line on a uniform grid over +-200 mV at the pins (option --x-max,
+    tests in tests/test_dclin_sweep.py); the trim search takes its three levels from DC
+    sweeps too. Each point is settled, self-heating included, as a tester reads it. With
+    1 mA followers dclin then read 1.102 % at ss_hot (trimmed, code 31): a miss.
+62. **The IF followers bent the transfer by 0.56 % of full scale (exploration deck of DC
+    sweeps at each stage, ss_hot, mid code).** Core output (ifnp - ifnn) 0.546 %, IF pins
+    1.145 %. Soft saturation of the followers (VCE down to 0.40 V at the top of the swing)
+    was not the cause: a 0.3 V resistor drop in place of the collector diodes (VCE 0.71 V
+    and up) read 1.139 %. Their VBE was: each follower swings +-0.47 mA into the 2 kohm load
+    and the comparator's chains around 1 mA. Fix: 2 mA follower sinks (zm_bias tbp, tbn, and
+    their power-down switches doubled). dclin at ss_hot 0.598 % trimmed, 0.621 % untrimmed;
+    active current 12.2 to 14.1 mA (iact, tt); pd current 0.054 uA (ipd, ff_cold, 85 C,
+    3.6 V).
+63. **The first planted model fault did not fail iip3 (model bench, tt, fault patch on a
+    copy).** The converter's mid-tail sink at a tenth of its width starved the converter:
+    gain 0.009, c3 -10.9 per V^2, IIP3 +0.9 dBm. Replaced by a diode-top resistor one digit
+    too long (tests/faults/diode_top_drop_long.patch): gain 0.94, c3 +21.7 per V^2, IIP3
+    -2.07 dBm, row iip3 fails.
+64. **A start held high through reset started a sequence on release (seq_tb).** start_q
+    was reset to 0, so a start already high counted as a rising edge. Fix: start_q resets
+    to 1; a rise counts only after start has read low at an edge after reset.
+65. **The flow stopped at the power grid, PDN-0185, twice (seq_flow).** The first core
+    (45 x 44 um) was smaller than the platform's top-metal straps need (53.6 um each way),
+    then its lower edge missed the 3.78 um row grid. Fix: a 54.24 x 56.70 um core starting
+    at 18.90 um.
+66. **The function bench's 20 ps step limit costs most in test mode (function, tt).** Without
+    it the run took 329 s against 569 s, but the mixing window had 35 ps steps, which the
+    tone measurement refuses (20 points an LO period); with trtol = 1 it took 575 s; with a
+    20 ps breakpoint grid over the mixing window only, 485 s, and the gain moved by 0.1 dB.
+    Kept: 20 ps throughout. The gain and tmgain benches and the function bench's gain now
+    read one IF period (60-160 ns), which holds whole periods of every tone: 9.5511 dB
+    against 9.5556 dB over two periods (gain, tt).

@@ -1,0 +1,158 @@
+# Zanda-mixer datasheet
+
+Linearized Gilbert-cell downconversion mixer on the npn13G2 HBT of IHP SG13G2, for a
+duty-cycled 2.4 GHz receiver. Every figure here names the run that made it: the bench, the
+corner and the view (model, schematic, or schematic with the drawn core extracted). The
+limits are the specification's; what is not met stands in signoff/pending.
+
+## 1. What it is
+
+- 2.45 GHz RF in (DC-coupled, differential), 2.44 GHz LO in (AC-coupled, differential),
+  10 MHz IF out (differential, into 2 kohm in parallel with 2 pF).
+- A degenerated npn13G2 pair turns the RF voltage into the currents Idc (1 +- u),
+  u = VRF / (Idc RY); two diode-connected npn13G2 turn them into 2 VT atanh(u), which
+  drives the lower pair of the quad: the IF current u Itail is linear in VRF (tanh^-1
+  predistortion, after the lecture "BJT and MOS Analog Multiplier", sections "tanh^-1
+  circuit" and "Complete Gilbert Multiplier").
+- A DC test mode holds the LO static at either polarity, so that a production tester screens
+  the gain with DC on the RF pins and an on-chip window comparator; a six-bit offset trim,
+  set once by the tester, zeroes the DC transfer's even-order bow.
+- A test-mode sequencer in SystemVerilog (rtl/zm_seq.sv, sg13g2 standard cells at 1.2 V)
+  runs the screen: test mode, each polarity in turn, settle, strobe, read, pass or fail.
+- A real-number SystemVerilog model (model/zanda_mixer.sv) with the top's pins takes its
+  gain, cubic coefficient, offsets, IF pole and wake time from block simulations at the
+  corner in question.
+
+## 2. Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| vcc | supply | 3.0 to 3.6 V | analog supply |
+| vdd12 | supply | 1.08 to 1.32 V | level shifters' inputs, the comparator's outputs, the sequencer |
+| vss | supply | 0 V | ground |
+| rfp, rfn | in | around rfcm, +-200 mV differential in test mode | RF in, DC-coupled; biased from rfcm through 2.6 kohm rppd each |
+| rfcm | out | about 1.6 V at tt | RF common mode (xp + 0.25 V) for a DC-coupled driver and the tester |
+| lop, lon | in | 0.4 V differential peak from 2 x 50 ohm | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
+| ifp, ifn | out | common mode about 1.6 V at tt | IF out into 2 kohm in parallel with 2 pF across the pair |
+| iref | in | 100 uA pushed in | bias reference; it flows in power-down too |
+| en | in | 1.2 V logic | 0 = power-down; every other control acts only with en high; en reads 0 while vdd12 is absent |
+| tm | in | 1.2 V logic | 1 = test mode: LO held static at pol, comparator powered |
+| pol | in | 1.2 V logic | static LO polarity in test mode: pol = 1 gives ifp - ifn = +G VRF |
+| strobe | in | 1.2 V logic | low resets both verdicts to 1; the rising edge decides |
+| trim5..trim0 | in | 1.2 V logic | offset code, 1 mV a code at the lower-pair bases, mid code 32 |
+| thhp, thhn, thlp, thln | in | near the IF common mode | upper and lower window thresholds, differential |
+| above, below | out | 1.2 V logic | s (ifp - ifn) > thhp - thhn; s (ifp - ifn) < thlp - thln, with s = +1 at pol = 1 and -1 at pol = 0; both read 1 until a latch resolves |
+
+The sequencer's pins (rtl/zm_seq.sv, on vdd12): clk (50 MHz), rst_n, start, settle[7:0],
+above, below in; tm, pol, strobe, pass_pos, pass_neg, done out.
+
+## 3. Operating conditions
+
+| condition | range |
+|---|---|
+| vcc | 3.0 to 3.6 V |
+| vdd12 | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| iref | 100 uA |
+| RF | 2.45 GHz, from 50 ohm a side; -30 dBm is 10 mV differential peak |
+| LO | 2.44 GHz, 0.4 V differential peak from 50 ohm a side, AC-coupled |
+| IF load | 2 kohm in parallel with 2 pF across ifp-ifn |
+| corners held | tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 85 C; ff_cold 3.6 V -40 C; slow corners with worst-case passives and HBTs, fast with best-case |
+
+## 4. Power-up, power-down and wake
+
+- Supplies in any order. Without vdd12, en's level shifter reads 0 (PMOS keeper), so the
+  part stays powered down (row pd_current holds with vdd12 absent).
+- en = 0: every current source is off except iref, which keeps flowing; the IF outputs rest
+  near vcc, the diode tops follow rfcm down, every npn13G2 carries no more than 1.5 V
+  collector-emitter (row vce_powerdown). The supply current is below 1 uA at 85 C and 3.6 V
+  whatever tm, pol, strobe and trim do (row pd_current).
+- en rising: the limiter and cascodes wake in order; the IF common mode is within 10 mV of
+  its final value after the time in row wake_up (limit 100 ns). The model's common mode
+  relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
+  (figure t_wake_ns of the model bench).
+- The trim DAC settles 11 to 21 ns after en (trim bench).
+
+## 5. Trim procedure
+
+The tester trims each part once, at 27 C and 3.3 V, in test mode (en = tm = 1, pol = 1, LO
+pins open). It forces 0, +200 mV and -200 mV differential on the RF pins around rfcm and
+reads the IF pins; the even-order bow V(+200) + V(-200) - 2 V(0) rises with the code. A
+successive approximation from trim5 down keeps each bit whose trial gives a negative bow; the
+nearer of the code found and the next one (smaller bow magnitude) is kept, and held at every
+temperature and supply afterwards. Seven or eight short trials suffice
+(benches/trim_search.inc is this procedure). Range +-31.5 mV at the lower-pair bases
+(1 mV a code); one code moves the IF offset by k_trim_mv of the model bench (about -33 mV
+at tt).
+
+## 6. Test-mode procedure and the sequencer's timing
+
+A part passes when its test-mode DC gain G at the RF pins lies in [4.18, 5.8]. The lower
+edge is the DC gain of a part with exactly the specification's 8 dB of conversion gain,
+10^((8 + 3.92 + 0.5)/20), with 0.5 dB of guard for the switching factor; the upper edge lies
+about 9 % above the highest DC gain over corners and crossings. Each edge is moved 10 mV
+inwards at the IF pins for the comparator's offset (row wcomp_offset). The window applies to
+s (ifp - ifn), so one window serves both polarities.
+
+The tester sets the RF level (+200 mV, -200 mV, +100 mV at the pins) and the thresholds,
+then pulses start; the sequencer does the rest, counted in cycles of its 50 MHz clock:
+
+    clock edge   0        1 ... s+1      s+2 ... 2s+3     2s+4
+    start     __/~~ (its rise is seen at edge 0)
+    tm        ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
+    pol       ___________________________/~~~~~~~~~~~~~~~~~~~\______   0, then 1
+    strobe    __________________/~~~~~~~~\__________/~~~~~~~~\______   one cycle each
+    sampled                              ^ pass_pos          ^ pass_neg
+    done      ___________________________________________________/~~~   holds the results
+
+After tm rises (pol = 0), strobe rises settle + 1 cycles later and stays high one cycle;
+the verdicts are sampled at that cycle's end (the latch resolves within a few ns; one that
+has not resolved reads 1, a fail). pol then flips to 1, and the same follows. done rises
+with both results, tm falls, and the results hold until the next start. A polarity passes
+only when above = below = 0, so a dead comparator or a stuck strobe fails. From the edge
+that sees start's rise to the one that raises done, a sequence takes 2 settle + 4 cycles. start counts only on a rising edge, and only after it has read low at
+an edge after reset.
+
+settle: SETTLE_TEXT
+
+## 7. Figures
+
+### Rows of the specification and of the project
+
+The view of every transistor figure is the schematic with the drawn core (zm_core)
+extracted (capacitance only), the other blocks from their SPICE netlists with estimated wire
+loads; kit models from signoff at each corner. Rows with samples show the worst of their
+mismatch samples at tt; rows held at several temperatures and supplies show the worst.
+iip3 and model_agreement are the model's (view model, parameters from the same corner);
+the seq rows are the sequencer's (logic: Icarus, and the stock flow at its slow and fast
+Liberty).
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+### The model against the transistors
+
+The model bench (benches/model.py, `model`) fits these at each corner and runs the model
+with them; the transistor conversion gain is over one IF period (60-160 ns) of the same
+-30 dBm tone.
+
+<!-- model: begin -->
+<!-- model: end -->
+
+### Curves
+
+CURVES_TEXT
+
+## 8. What is estimated and what is not simulated
+
+- The noise figure is an estimate from .noise with the LO held static in each state
+  (ngspice has no periodic noise analysis and its devices are silent in transient); row
+  nf_dsb is a stretch row and is printed, not gated.
+- Only zm_core is drawn; the other blocks are simulated from their schematics with
+  estimated wire loads. Extraction is capacitance only (no inductance, no substrate).
+- The sequencer is co-simulated in the function bench as RTL (Icarus through d_cosim); its
+  routed netlist is timed by the flow's STA, not simulated.
+- Not simulated: ESD and pads, the package and bond wires, supply and ground bounce, LO
+  leakage and image rejection, aging. The IIP3 row is the model's: a transistor two-tone
+  of the whole mixer shows a numerical floor near -62 dBc at the tones' spacing, which
+  does not scale 3:1, so no transistor intercept is quoted.
