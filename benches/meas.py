@@ -18,7 +18,9 @@
     meas.py function FILE [--log LOG] --count-name NAME --if-col C --rf-col C --cm-col C
                   --f-if F --f-rf F --t0 T --periods-if N --min-gain-db G
                   --t-start T --tol V --avg T --final-window T --t-end T --max-wake-ns NS
-                  --name NAME
+                  [--points-per-period N] --name NAME
+                  (N below 20 accepts coarser data in the tone window; the gain check
+                  then takes off the most that linear interpolation can add)
     meas.py vce   FILE [FILE ...] --name NAME
     meas.py mean  FILE --col C --t0 T --t1 T [--scale K] --name NAME
     meas.py maxmean FILE --col C --windows T0:T1 [T0:T1 ...] [--scale K] --name NAME
@@ -154,14 +156,29 @@ def whole_periods(f, t0, t1):
     return round(c)
 
 
-def check_density(t, t0, t1, f):
-    """The data must resolve f: no step above 1/(DATA_PER_PERIOD f) in the window."""
+def max_step(t, t0, t1):
+    """Largest data step that touches [t0, t1]."""
     k0 = max(int(np.searchsorted(t, t0, side="right")) - 1, 0)
     k1 = min(int(np.searchsorted(t, t1, side="left")), len(t) - 1)
-    step = float(np.max(np.diff(t[k0:k1 + 1])))
-    if step * f * DATA_PER_PERIOD > 1:
+    return float(np.max(np.diff(t[k0:k1 + 1])))
+
+
+def check_density(t, t0, t1, f, per_period=DATA_PER_PERIOD):
+    """The data must resolve f: no step above 1/(per_period f) in the window."""
+    step = max_step(t, t0, t1)
+    if step * f * per_period > 1:
         raise MeasError(f"too few points: a {step:.3g} s step in the window, "
-                        f"need <= {1 / (DATA_PER_PERIOD * f):.3g} s for {f:.6g} Hz")
+                        f"need <= {1 / (per_period * f):.3g} s for {f:.6g} Hz")
+
+
+def interp_bound_db(step, f):
+    """Most that a gain can read high when its reference tone f is resampled linearly
+    from steps up to `step`: linear interpolation keeps 1 - (pi f step)^2 / 3 of a
+    tone's amplitude at worst."""
+    keep = 1 - (math.pi * f * step) ** 2 / 3
+    if keep <= 0:
+        raise MeasError(f"a {step:.3g} s step does not resolve {f:.6g} Hz")
+    return -20 * math.log10(keep)
 
 
 def tone(t, y, f, t0, t1, n):
@@ -172,20 +189,20 @@ def tone(t, y, f, t0, t1, n):
     return float(2 / n * np.hypot(yg @ np.cos(ph), yg @ np.sin(ph)))
 
 
-def tones(t, ys, freqs, t0, t1):
+def tones(t, ys, freqs, t0, t1, per_period=DATA_PER_PERIOD):
     """Amplitudes of ys[i] at freqs[i], all over the same window of whole periods."""
     check_window(t, t0, t1, "tone")
     cycles = max(whole_periods(f, t0, t1) for f in freqs)
-    check_density(t, t0, t1, max(freqs))
+    check_density(t, t0, t1, max(freqs), per_period)
     inside = int(np.count_nonzero((t >= t0) & (t <= t1)))
     n = max(GRID_PER_PERIOD * cycles, inside)
     return [tone(t, y, f, t0, t1, n) for y, f in zip(ys, freqs)]
 
 
-def gain_db(t, v_if, v_rf, f_if, f_rf, t0, periods_if):
+def gain_db(t, v_if, v_rf, f_if, f_rf, t0, periods_if, per_period=DATA_PER_PERIOD):
     """Conversion gain 20 log10(A_if / A_rf) over [t0, t0 + periods_if / f_if]."""
     t1 = t0 + periods_if / f_if
-    a_if, a_rf = tones(t, [v_if, v_rf], [f_if, f_rf], t0, t1)
+    a_if, a_rf = tones(t, [v_if, v_rf], [f_if, f_rf], t0, t1, per_period)
     if a_rf <= 0:
         raise MeasError("zero RF amplitude: no reference for the gain")
     if a_if <= 0:
@@ -426,13 +443,21 @@ def logged_count(path, name):
 def cmd_function(o):
     path, tab = load(o.file)
     t = time_axis(tab, path)
+    per_period = o.points_per_period or DATA_PER_PERIOD
+    if not 4 <= per_period <= DATA_PER_PERIOD:
+        raise MeasError(f"points per period must lie in [4, {DATA_PER_PERIOD}]")
     cg, _, _ = gain_db(t, column(tab, o.if_col, path), column(tab, o.rf_col, path),
-                       o.f_if, o.f_rf, o.t0, o.periods_if)
+                       o.f_if, o.f_rf, o.t0, o.periods_if, per_period)
+    # coarser data: the gain check takes off the most that interpolation can add
+    bound = 0.0
+    if o.points_per_period:
+        bound = interp_bound_db(max_step(t, o.t0, o.t0 + o.periods_if / o.f_if), o.f_rf)
     tw, cm = until(t, column(tab, o.cm_col, path), o.t_end)
     t_wake = 1e9 * settle(tw, cm, o.t_start, o.tol, o.avg, o.final_window)
     logged = logged_count(data_path(o.log), o.count_name)
-    errors = logged + int(cg < o.min_gain_db) + int(t_wake > o.max_wake_ns)
-    return [(o.name, errors), ("cg_db", cg), ("t_wake_ns", t_wake), (o.count_name, logged)]
+    errors = logged + int(cg - bound < o.min_gain_db) + int(t_wake > o.max_wake_ns)
+    return [(o.name, errors), ("cg_db", cg), ("cg_bound_db", bound), ("t_wake_ns", t_wake),
+            (o.count_name, logged)]
 
 
 def cmd_vce(o):
@@ -625,6 +650,7 @@ def parser():
     for a in ("--f-if", "--f-rf", "--t0", "--periods-if", "--min-gain-db",
               "--t-start", "--tol", "--avg", "--final-window", "--t-end", "--max-wake-ns"):
         f.add_argument(a, type=finite, required=True)
+    f.add_argument("--points-per-period", type=finite)
     f.set_defaults(run=cmd_function)
 
     v = sub.add_parser("vce", help="largest |v| over every column but the first")
