@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout crossings seq clean
+.PHONY: all sim test unit signoff pending blocks layout crossings seq model-sweep clean
 
 all: test
 
@@ -60,6 +60,19 @@ crossings:
 	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 \
 	    > build/crossings/$$b.$$c.log 2>&1 || echo "failed: $$b at $$c" >> build/crossings/failed.txt; \
 	  tail -n 3 build/crossings/$$b.$$c.log; done; done
+
+# the model's long records at typical, outside CI: the model bench for the parameters and
+# the transistor records, then the model's sweeps (doc/model-sweep.md) and the datasheet's
+# plots. A bench that fails leaves no model_params.json, so the sweep stops there too.
+MODEL_RUN := build/signoff/zanda_mixer.sim.model/spec/model/tt
+SWEEP_DIR := build/model-sweep
+model-sweep: layout
+	mkdir -p $(SWEEP_DIR)
+	rm -f $(SWEEP_DIR)/bench_seconds
+	@start=$$(date +%s); $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0; \
+	  echo "== model bench: exit $$?"; echo $$(( $$(date +%s) - start )) > $(SWEEP_DIR)/bench_seconds
+	$(PYTHON) benches/model_sweep.py $(MODEL_RUN) $(SWEEP_DIR)
+	$(PYTHON) doc/plot_model.py $(MODEL_RUN) $(SWEEP_DIR)
 
 clean:
 	rm -rf build
