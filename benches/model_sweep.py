@@ -346,7 +346,8 @@ def document(r):
     g0 = r["tone"]["gains"][0]
     for lv, g in zip(r["tone"]["levels"], r["tone"]["gains"]):
         if lv % 5 == 0 or g0 - g > 0.2:
-            lines.append(f"| {lv:.0f} | {1e3 * peak_of_dbm(lv):.2f} | {g:.3f} | {g - g0:+.3f} |")
+            change = round(g - g0, 3) + 0.0
+            lines.append(f"| {lv:.0f} | {1e3 * peak_of_dbm(lv):.2f} | {g:.3f} | {change:+.3f} |")
     lines += [
         "",
         "## 3. Two tones and IIP3",
@@ -364,7 +365,8 @@ def document(r):
         "",
         "The following table gives the two-tone sweep, level a tone.",
         "",
-        "| level (dBm) | fundamental (dBV) | IM3 (dBV) | IM3 (dBc) | IIP3 at this level (dBm) |",
+        "| level (dBm) | fundamental (dBV peak) | IM3 (dBV peak) | IM3 (dBc) | "
+        "IIP3 at this level (dBm) |",
         "|---|---|---|---|---|",
     ]
     for lv, fund, im3 in r["two"]:
