@@ -2,16 +2,17 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+IVERILOG ?= iverilog
 KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout crossings seq flow clean
+.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle flow clean
 
 all: test
 
 # main bench at typical: the whole circuit from power-down
-sim:
+sim: cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt
 
@@ -36,7 +37,14 @@ build/gds/zm_core.gds: layout/zm_core.py
 doc/zm_core_layout.png: build/gds/zm_core.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
-signoff: layout
+# the sequencer compiled for the function bench's co-simulation (d_cosim, Icarus)
+cosim: build/sim/zm_seq.vvp
+
+build/sim/zm_seq.vvp: benches/zm_seq_cosim.sv rtl/zm_seq.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+signoff: layout cosim
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
@@ -50,11 +58,24 @@ blocks:
 	for b in blk_lvlup blk_lolim blk_wcomp; do \
 	  $(SIGNOFF) sim benches/blocks.toml $$b --corner $(CORNER); done
 
+# the sequencer's settling count, outside CI: the function bench waiting 4 cycles at
+# the corners of SETTLE_CORNERS (benches/settle.toml); logs in build/settle
+SETTLE_CORNERS ?= tt ss_hot ss_cold
+seq-settle: layout cosim
+	mkdir -p build/settle
+	$(PYTHON) benches/function_stim.py --settle 4 > build/settle/function_stim.inc
+	sed 's#\$$ROOT/benches/function_stim.inc#$$ROOT/build/settle/function_stim.inc#' \
+	  benches/function.sp > build/settle/function.sp
+	for c in $(SETTLE_CORNERS); do \
+	  $(SIGNOFF) sim benches/settle.toml function_settle4 --corner $$c --samples 0 \
+	    > build/settle/$$c.log 2>&1 || echo "failed at $$c" >> build/settle/failed.txt; \
+	  grep -h "wait" build/settle/$$c.log | tail -n 12; done
+
 # range crossings, outside CI: each block's shortest bench at each crossing corner of
 # benches/crossings.toml; every log is kept, failures too
 CROSSINGS ?= ss_cold_hv ff_hot_lv rwcs_ff_cold rwcs_ff_hot rbcs_ss_cold rbcs_ss_hot
 CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain dclin function
-crossings:
+crossings: layout cosim
 	mkdir -p build/crossings
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 \
