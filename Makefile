@@ -18,8 +18,8 @@ sim: cosim
 
 # test-mode sequencer in Icarus: self-checking bench around the model, reset test
 seq:
-	bash benches/seq_tb.sh
-	bash benches/seq_reset.sh
+	bash benches/icarus.sh seq_tb failures "FAIL " benches/seq_tb.sv rtl/zm_seq.sv model/zanda_mixer.sv
+	bash benches/icarus.sh seq_reset unknown_outputs "unknown: " benches/seq_reset.sv rtl/zm_seq.sv
 
 # measurement code
 unit:

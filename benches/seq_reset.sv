@@ -90,7 +90,7 @@ module seq_reset;
     end
     for (int i = 0; i < 6; i++)
       if (seen_unknown[i]) $display("unknown: %s", name_of(i));
-    $display("reads of the six outputs: %0d", checks);
+    $display("note: reads of the six outputs: %0d", checks);
     $display("unknown_outputs = %0d", $countones(seen_unknown));
     $finish;
   end

@@ -10,11 +10,13 @@ lecture "BJT and MOS Analog Multiplier", sections "tanh^-1 circuit" and "Complet
 Multiplier"). A DC test mode holds the LO static at either polarity, so that a production
 tester screens the gain with DC on the RF pins and an on-chip window comparator.
 
-This revision closes the corners and mismatch with a production trim and draws the core.
 The tanh^-1 cell, lower pair, quad and loads (zm_core) are drawn by a KLayout script,
 clean in DRC and LVS, and every bench of the whole mixer simulates that core extracted.
-The real-number model, the test-mode sequencer and the datasheet come next; what is not
-met or not built yet is listed in signoff/pending.
+A real-number SystemVerilog model (model/zanda_mixer.sv) takes its parameters from block
+simulations at each corner and gives the IIP3 row; a test-mode sequencer in SystemVerilog
+(rtl/zm_seq.sv) runs the production screen, is co-simulated with the transistors in the
+function bench and goes through the kit's stock OpenROAD flow. The datasheet is
+doc/datasheet.md; what is not met is listed in signoff/pending.
 
 ## 1. Block diagram
 
@@ -97,10 +99,10 @@ has no periodic noise analysis; the bench names what it leaves out. The untrimme
 offset grew from 30 mV (offset, tt, 20 samples, before the comparator's rework and the
 ordered wake) to 69 mV; its cause has not been traced.
 
-The test-mode DC transfer at typical is drawn in doc/dclin_tt.png (made by
-doc/plot_dclin.py from the bench's data file; the picture is from the first revision).
+The test-mode DC transfer at typical, the model's gain and IM3 against RF level and the
+wake are drawn in the datasheet (doc/datasheet.md, section 7), from `make model-sweep`.
 
-![Test-mode DC transfer at tt](doc/dclin_tt.png)
+![Test-mode DC transfer at tt](doc/dc_transfer.png)
 
 ### Drawn core
 
@@ -129,6 +131,20 @@ sim`, tt, before the trim and comparator work).
 The range crossings that the four corners do not hold are recorded in doc/crossings.md
 (`make crossings`, outside CI); dclin misses there at best-case passives with slow devices
 at 3.0 V and -40 C (1.55 %), listed in signoff/pending.
+
+### Planted faults
+
+Each fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
+project; it must turn a passing item into a failing one. FAULTS_TEXT
+
+| fault | kind | slip | must fail | configuration |
+|---|---|---|---|---|
+| strobe_shifter_stuck | circuit | the strobe level shifter's input tied to vss | function_tt | zanda_mixer.toml |
+| trim_reference_open | circuit | the trim DAC's reference left unwired (a dead trim) | trim_reach | zanda_mixer.toml |
+| diode_top_drop_long | circuit | the diode-top resistor one digit long (248.7 um for 148.7 um) | iip3 (model) | zanda_mixer.toml |
+| quad_collectors_swapped | layout | two quad collectors swapped in the layout script | lvs | core.toml |
+| ry_half_short | schematic of the drawn core | one half of RY a tenth as long | lvs | core.toml |
+| seq_strobe_early | logic | the settle count's end compared one high: strobe a cycle early | seq_bench | zanda_mixer.toml |
 
 ## 3. Pins
 
@@ -173,26 +189,40 @@ window applies to pol x (ifp - ifn).
 | 3 | 0 | +100 mV | 5.8 x 0.1 V - 10 mV | 4.18 x 0.1 V + 10 mV | above = below = 0 |
 | 4-6 | 1 | as 1-3 | as 1-3 | as 1-3 | above = below = 0 |
 
-Each step holds the RF level and thresholds for at least 45 ns before strobe rises (the IF
-output settles within a few mV of a 1 V step in about 40 ns), reads above and below 7 ns
-after the rising edge, and takes strobe low again, which resets both verdicts to 1. A
-verdict that stays 1 fails the part, so a dead comparator fails. The function bench runs
-this sequence at every corner and, after each passing strobe, a second strobe against a
-window moved 20 % beyond the typical output, which must fail.
+The sequencer zm_seq (rtl/zm_seq.sv, on vdd12, 50 MHz clock) runs steps 1-6 two at a
+time: for each RF level the tester sets the thresholds and pulses start; zm_seq raises tm
+at pol = 0, waits settle + 1 cycles, strobes for one cycle and samples above and below at
+its end, flips pol to 1 and does the same, then raises done with pass_pos and pass_neg and
+lowers tm. strobe low resets both verdicts to 1, so a verdict that never resolves, and a
+dead comparator, fail the part. The tester's count is settle = 2 (60 ns a wait): the IF
+output settles within 5 mV in at most 23.8 ns (ss_cold, after tm rises with a new level;
+`make seq-settle`, schematic with the core extracted), so the wait holds 2.5 times that.
+The function bench runs this with zm_seq co-simulated in Icarus through d_cosim at every
+corner, and each level a second time against a window moved 20 % beyond the typical
+output, which both polarities must fail. The timing diagram is in the datasheet,
+section 6.
 
 ## 5. Use
 
 The project needs the machine's sign-off command `signoff`, ngspice 45 with the IHP
-SG13G2 kit under $PDK_ROOT, KLayout (the layout script runs on its Python module, the
-picture on the program), GNU make and Python 3 with numpy and pytest. `signoff` is the
+SG13G2 kit under $PDK_ROOT and its d_cosim code model with Icarus (ivlng), Icarus Verilog
+(iverilog, vvp: the model, the sequencer's benches and its co-simulation), Yosys and
+OpenROAD with the stock flow in $FLOW_HOME (the sequencer's flow), KLayout (the layout
+script runs on its Python module, the pictures on the program), GNU make and Python 3
+with numpy and pytest (matplotlib only for `make model-sweep`). `signoff` is the
 project's sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the list signoff/pending.
 
-    make sim        # the function and gain benches at typical, with their figures
-    make layout     # the drawn core's GDS (build/gds) and its picture
-    make test       # the measurement tests, then signoff run on each configuration in signoff/
-    make blocks     # the block benches of the limiter, level shifter and comparator (CORNER=tt)
-    make crossings  # each block's shortest bench at the range crossings, outside CI
+    make sim          # the function and gain benches at typical, with their figures
+    make layout       # the drawn core's GDS (build/gds) and its picture
+    make cosim        # zm_seq compiled for the function bench's co-simulation (build/sim)
+    make test         # the measurement tests, then signoff run on each configuration in signoff/
+    make seq          # the sequencer's self-checking bench and reset test in Icarus
+    make flow         # the sequencer through the stock OpenROAD flow (build/flow), its picture
+    make model-sweep  # the model's long records and the datasheet's plots, outside CI
+    make seq-settle   # the IF settling behind the sequencer's count, outside CI
+    make blocks       # the block benches of the limiter, level shifter and comparator (CORNER=tt)
+    make crossings    # each block's shortest bench at the range crossings, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
 machine of this revision, .ci/run on a clean clone with an empty HOME took 35 minutes
@@ -210,8 +240,13 @@ The project's folders are given in the following table.
 | ip/ | one hand-written SPICE subcircuit a block |
 | benches/ | plain ngspice decks of the rows, block benches, the trim search (trim_search.inc), meas.py (the measurements the decks hand over) |
 | benches/function_stim.py, benches/trim_stim.py | write function_stim.inc and trim_stim.inc, the schedules of the function and trim benches |
-| benches/blocks.toml, benches/crossings.toml | configurations for `make blocks` and `make crossings`, outside CI |
+| benches/blocks.toml, benches/crossings.toml, benches/settle.toml | configurations for `make blocks`, `make crossings` and `make seq-settle`, outside CI |
+| benches/model.py, benches/model_*.sp, benches/model_tb.sv | the model bench: block runs, fits, the model in Icarus; benches/model_sweep.py for `make model-sweep` |
+| benches/seq_tb.sv, benches/seq_reset.sv, benches/icarus.sh, benches/zm_seq_cosim.sv | the sequencer's bench around the model, its reset test, the script that runs them in Icarus, its wrapper for d_cosim |
+| model/ | zanda_mixer.sv, the real-number model |
+| rtl/ | zm_seq.sv, the test-mode sequencer |
+| flow/ | the stock OpenROAD flow's script, configuration and constraints for zm_seq |
 | signoff/ | the sign-off configurations (zanda_mixer.toml, core.toml), the locked limits (copied unchanged) and the pending list |
-| tests/ | pytest tests of meas.py; tests/faults/ holds the planted faults |
+| tests/ | pytest tests of the measurement code; tests/faults/ holds the planted faults |
 | layout/ | zm_core.py draws the core from the kit's PCells; plot.py draws doc/zm_core_layout.png |
-| doc/ | review table (review.md), design notes, range crossings, the plots and their scripts |
+| doc/ | datasheet (datasheet.md, its table from datasheet_table.py), review table (review.md), design notes, range crossings, model sweep, the sequencer's flow, the plots and their scripts |

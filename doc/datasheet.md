@@ -110,10 +110,27 @@ the verdicts are sampled at that cycle's end (the latch resolves within a few ns
 has not resolved reads 1, a fail). pol then flips to 1, and the same follows. done rises
 with both results, tm falls, and the results hold until the next start. A polarity passes
 only when above = below = 0, so a dead comparator or a stuck strobe fails. From the edge
-that sees start's rise to the one that raises done, a sequence takes 2 settle + 4 cycles. start counts only on a rising edge, and only after it has read low at
-an edge after reset.
+that sees start's rise to the one that raises done, a sequence takes 2 settle + 4 cycles. start counts only on a
+rising edge, and only after it has read low at an edge after reset.
 
-settle: SETTLE_TEXT
+settle is the tester's count (8 bits, 0 to 255); each wait before a strobe lasts settle + 1
+cycles of 20 ns. It must cover the IF output's settling within 5 mV (half the windows' 10 mV
+guard) after tm rises with a new RF level and after pol flips. The function bench run with
+settle = 4 (`make seq-settle`, benches/settle.toml, bench function_settle4, schematic with
+the core extracted) measured, slowest of its six sequences:
+
+| corner | after tm rises | after pol flips |
+|---|---|---|
+| tt, 3.3 V, 27 C | 23.2 ns | 8.9 ns |
+| ss_hot, 3.0 V, 85 C | 19.0 ns | 13.8 ns |
+| ss_cold, 3.0 V, -40 C | 23.8 ns | 8.9 ns |
+
+The count used is settle = 2: each wait is 60 ns, 2.5 times the slowest settling, and a
+sequence takes 8 cycles, 160 ns, from the edge that sees start to done (180 ns between
+starts on the function bench's tester). The function bench runs six sequences with it at
+every corner (+200, -200 and +100 mV at the pins, each against the procedure's window, which
+must pass at both polarities, and against a window moved 20 % beyond the typical output,
+which must fail at both), with zm_seq co-simulated in Icarus through d_cosim.
 
 ## 7. Figures
 
@@ -141,7 +158,37 @@ with them; the transistor conversion gain is over one IF period (60-160 ns) of t
 
 ### Curves
 
-CURVES_TEXT
+The model curves are drawn by doc/plot_model.py from `make model-sweep` (bench model at tt,
+schematic with the core extracted, then the model's own sweeps in Icarus; the records are in
+doc/model-sweep.md); each picture names its revision at the foot.
+
+Test-mode DC transfer at each polarity, trim at the mid code, over +-250 mV at the pins (the
+model, 1 mV steps) with the transistor points of the same run over +-200 mV, and the deviation
+of each from its least-squares line over +-200 mV:
+
+![Test-mode DC transfer](dc_transfer.png)
+
+Conversion gain against RF level (one tone, 2.45 GHz, LO 2.44 GHz) and the two-tone
+fundamental and IM3 against level, from the model; the transistor point is the same run's
+-30 dBm tone. P1dB and IIP3 are the model's; beyond +-200 mV at the pins the cubic is an
+extrapolation (shaded):
+
+![Conversion gain and IM3](gain_im3.png)
+
+The IF spectrum of the model with two -10 dBm tones:
+
+![Model IF spectrum](if_spectrum.png)
+
+The IF common mode from power-down, transistors and model (en rises at 10 ns):
+
+![Wake](wake.png)
+
+The drawn core, zm_core (layout/zm_core.py, `make layout`; 195.8 x 74.7 um), and the
+sequencer routed by the stock flow (`make flow`, doc/seq-flow.md):
+
+![zm_core](zm_core_layout.png)
+
+![zm_seq routed](zm_seq_layout.png)
 
 ## 8. What is estimated and what is not simulated
 

@@ -312,3 +312,18 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     Kept: 20 ps throughout. The gain and tmgain benches and the function bench's gain now
     read one IF period (60-160 ns), which holds whole periods of every tone: 9.5511 dB
     against 9.5556 dB over two periods (gain, tt).
+67. **With the sequencer co-simulated, the function bench's steps tightened over the whole
+    circuit (function, tt).** ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE
+    devices (its variable xtrtol). Fix: `set xtrtol=7` in the deck, so the analog part keeps
+    the other benches' step control. Note 66's step limit was then dropped as well: meas.py
+    function reads the tone at 10 points an LO period and takes off the gain check the most
+    that interpolating the data can add (0.21 dB at tt: 9.63 dB read, 9.42 dB held to the
+    8 dB limit). The whole run, 1.235 us with six sequences, took about 4 minutes at tt.
+68. **The first sequencer count, settle = 1 (40 ns a wait), was set before any measure of
+    the IF's settling.** With the function bench at settle = 4 (`make seq-settle`) the IF
+    settles within 5 mV in 23.8 ns at worst (ss_cold, after tm rises with a new RF level),
+    which leaves 40 ns only 1.7 times that. Fix: settle = 2, 60 ns, 2.5 times.
+69. **The function bench at the range crossings found no sequencer program (`make
+    crossings`).** The deck's d_cosim reads build/sim/zm_seq.vvp, which the crossings
+    target did not build. Fix: crossings, seq-settle, sim and signoff depend on `make
+    cosim`; signoff reports a missing program as a run with no value, never a pass.

@@ -6,7 +6,7 @@ worked through again (S1-S3), and the whole circuit at typical was reviewed as b
 reason for none, the bench or row that shows it, the run that last did and the result.
 Runs are on signoff/zanda_mixer.toml, schematic view with the drawn core extracted,
 unless stated otherwise; "CI" is the `signoff run` of the clean-clone CI run recorded in
-the README, section 4.
+the README, section 5.
 
 ## 1. Plan (R1-R13) and second round (S1-S3)
 
@@ -23,10 +23,10 @@ The following table covers the findings made before and during the first design 
 | R7 | VCE spike on the en edges | medium | ordered shutdown and wake (see V7) | vce_active | CI, same runs | met |
 | R8 | undegenerated preamp saturates at +-200 mV | high | comparator inputs summed through matched rppd branches (see V1) | function | CI, all four corners | met |
 | R9 | a dead comparator passes every die | high | verdicts reset to outside; only a resolving latch clears them | fault strobe_shifter_stuck against function_tt | CI, faults check | caught |
-| R10 | the function bench drives the test-mode pins itself | medium | the sequencer is co-simulated once it exists | function with zm_seq | not run: zm_seq not built | pending (zm_seq) |
+| R10 | the function bench drives the test-mode pins itself | medium | zm_seq co-simulated through d_cosim (Icarus) drives tm, pol and strobe and reads the verdicts; the tester gives clock, start, settle, levels and thresholds | function (six sequences: pass_pos, pass_neg, done, each strobe's verdicts) | CI, all four corners; `make crossings` | RESULT_R10 |
 | R11 | tail capacitance and diode self-heating shift RF gain against DC gain | medium | mid-tail at AC ground; equal current density | switching_factor (tmgain) | CI, all four corners | met |
 | R12 | gain closes only just after extraction | medium | DC gain aimed near 5 | conversion_gain, extracted core | CI, all four corners | met with the core extracted |
-| R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 4 | recorded there |
+| R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 5 | recorded there |
 | S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | -40 C met (0.855 %); 85 C unmet (1.03 %, one sample of 10), pending: the comparator's chains load the followers in test mode |
 | S2 | RF pins held at the active common mode in power-down put 1.7 V across the diodes | high | vls follows rfcm down to 0 (PMOS and NMOS switch); magnitudes taken | vce_powerdown | CI, all corners, -40 and 85 C | met |
 | S3 | with the drops at their tolerance the lower-pair tail leaves saturation at ss_cold | high | levels recomputed as built | dclin (tail_min_v, emid_min_v), gain | CI, ss_cold | met at the corner; see R2 for the crossing |
