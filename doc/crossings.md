@@ -47,12 +47,37 @@ The level shifter (blk_lvlup) switched at every crossing with 0.6-1.1 ns rise an
 swing with its own checks passing. The function bench and the comparator's block bench
 were not run at the crossings by this target in that run.
 
-## 2. The miss at rbcs_ss_cold
+## 2. This revision: dclin and function
+
+The dclin and function benches were run again at every crossing on the circuit as
+built now (2 mA IF followers, the comparator as reworked, DC transfer as static sweeps
+over +-200 mV at the pins, the function bench with zm_seq co-simulated), with `signoff
+sim` at each crossing (benches/crossings.toml, the two benches only; logs in
+build/crossings). The other benches' figures above were not run again.
+
+| crossing | dclin dev, trimmed (<= 1 %) | untrimmed | code | DC gain | function errors | gain in function (less bound) | wake in function |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.365 % | 0.376 % | 31 | 5.00 | 0 | 9.82 dB (9.58) | 21.3 ns |
+| ff_hot_lv | 0.940 % | 0.966 % | 31 | 4.84 | 0 | 9.34 dB (9.18) | 25.2 ns |
+| rwcs_ff_cold | 0.869 % | 0.896 % | 31 | 5.29 | 0 | 10.42 dB (10.31) | 20.1 ns |
+| rwcs_ff_hot | 0.635 % | 0.661 % | 31 | 4.97 | 0 | 9.76 dB (9.68) | 26.2 ns |
+| rbcs_ss_cold | **3.56 %, missed** | 3.62 % | 31 | 4.74 | 0 | 9.34 dB (9.21) | 21.3 ns |
+| rbcs_ss_hot | 0.936 % | 0.960 % | 31 | 4.57 | 0 | 8.84 dB (8.71) | 28.4 ns |
+
+The static sweep reads the whole +-200 mV at 2 mV steps and fits the line over it; the
+first revision's 21-point staircase read the same crossing at 1.55 % (design note 61
+gives the staircase's error). The sequencer's six sequences gave the right verdicts at
+every crossing, rbcs_ss_cold included: the DC gain there, 4.74, lies inside the
+screen's window [4.18, 5.8].
+
+## 3. The miss at rbcs_ss_cold
 
 Every rsil drop is iref R_rppd, so it follows the rppd corner: with best-case passives
 the V/R reference reads 0.419 V, 15 % under typical. At -40 C with slow devices the
 converter's mid-tail sink sits at 0.36 V and loses another 9 % of its current, so
 Idc RY falls 23 %, the modulation depth at 200 mV rises from 0.53 to 0.69, and the
-converter's own VBE bends both ends of the transfer by about 1.5 % of full scale. The
-case is listed in signoff/pending (crossings) with this cause; the mend is a reference
+converter's own VBE bends both ends of the transfer (1.55 % in the first revision's
+staircase; 3.56 % in this revision's static sweep). That analysis is from the first
+revision's runs; how much of the larger figure now comes from the static sweep's wider
+reading and how much from the circuit's changes since has not been traced. The case is listed in signoff/pending (crossings) with this cause; the mend is a reference
 that does not follow rppd, or a mid-tail sink with less saturation voltage.

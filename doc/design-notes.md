@@ -327,3 +327,14 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     crossings`).** The deck's d_cosim reads build/sim/zm_seq.vvp, which the crossings
     target did not build. Fix: crossings, seq-settle, sim and signoff depend on `make
     cosim`; signoff reports a missing program as a run with no value, never a pass.
+70. **dclin_held found no operating point at 85 C in 4 of 10 mismatch samples (tt, the
+    static sweeps of note 61).** Every stepping method failed from scratch at the first
+    point (-208 mV), the node values going to NaN, with the rfcm clamp npn named; extra
+    iterations (itl1 1000, 100 gmin and source steps), gmin 1e-11 and rshunt 1e12 did not
+    help, nor did turning off the clamp's self-heating (then a 27 C trim trial failed).
+    A temperature sweep from 27 C reached 85 C as a continuation, but a DC sweep of the
+    source restarts from scratch, and a nested sweep (temperature inside) failed at
+    -142 mV. A transient from uic reaches the state. Fix: the 85 C transfer is read on a
+    slow transient ramp of the tester's source (-208 to +208 mV over 4 us after 300 ns,
+    10 ns steps); sample 1 gave 0.5173 % on the ramp against 0.5168 % from the sweep, and
+    sample 4 now runs (0.639 %). The cause in the models was not traced.
