@@ -338,3 +338,30 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     slow transient ramp of the tester's source (-208 to +208 mV over 4 us after 300 ns,
     10 ns steps); sample 1 gave 0.5173 % on the ramp against 0.5168 % from the sweep, and
     sample 4 now runs (0.639 %). The cause in the models was not traced.
+71. **dc_linearity missed at ss_cold, 1.113 % (dclin, static sweep, CI).** The transfer
+    compresses within 30 mV of +200 mV at the pins (-1.44 % of full scale at +204 mV,
+    +0.81 % at -204 mV); there the IF nodes rise to 0.235 V below vcc (3.0 V), and the
+    corners order as that room does: ss_hot 0.38 V, 0.598 %; tt 0.32 V, 0.592 %; ff_cold
+    0.25 V, 0.878 %; ss_cold 0.235 V, 1.113 %. The bleed PMOS runs at a Vov of about 0.2 V.
+    Three attempts, each with `signoff sim` of dclin at the corners named:
+    (1) bleed at 64 units a side (7.8 uA a unit, Vov about 0.15 V) on a two-unit vbp line:
+    ss_cold 0.994 %, tt 0.465 %, ss_hot 0.524 %, wake 21.9 ns (ss_cold) and 28.4 ns
+    (ss_hot); but ff_cold found no operating point (every stepping method, the rfcm clamp
+    named), and dclin_held lost 4 of 10 samples the same way.
+    (2) 48 units: ff_cold converged, 0.744 %; ss_cold 1.036 %, a miss.
+    (3) 64 units with a 270 kohm rhigh leak across the rfcm clamp, to give that node a
+    conductance: ss_cold 0.999 %, but 6 of 10 dclin_held samples without an operating
+    point.
+    None was kept: the row stands in signoff/pending at 1.113 % with the best figure
+    0.994 %. The remaining ~0.95 % at ss_cold with the bleed widened says the bleed is not
+    the whole cause; the next step is the DC convergence of the wider bleed (the same NaN
+    failure as note 70) and the +x end's other limit.
+72. **The first planted model fault was no catch in CI (faults, diode_top_drop_long).**
+    One digit too long, the diode-top resistor kills the mixer at ss_cold (test-mode DC
+    gain 6e-6), where the model bench cannot find IM3 above its floor (slope 0.9 dB/dB)
+    and exits 1; a crash is no catch, though iip3 failed at tt (-3.2 dBm) and ss_hot
+    (-10.4 dBm). A shorter slip (178.7 um) left iip3 at 15.8 dBm (tt). Added:
+    mid_tail_sink_half, the converter's mid-tail sink at 16 units for 32, which runs at
+    every corner and moves cg_err_db to -5.90 (tt), -5.31 (ss_cold), -8.74 (ss_hot) and
+    -2.40 dB (ff_cold), so model_agreement fails. The first fault stays, listed in
+    signoff/pending as a miss.
