@@ -142,6 +142,7 @@ project; it must turn a passing item into a failing one. FAULTS_TEXT
 | strobe_shifter_stuck | circuit | the strobe level shifter's input tied to vss | function_tt | zanda_mixer.toml |
 | trim_reference_open | circuit | the trim DAC's reference left unwired (a dead trim) | trim_reach | zanda_mixer.toml |
 | diode_top_drop_long | circuit | the diode-top resistor one digit long (248.7 um for 148.7 um) | iip3 (model) | zanda_mixer.toml |
+| mid_tail_sink_half | circuit | the converter's mid-tail sink at 16 units for 32 | model_agreement (model) | zanda_mixer.toml |
 | quad_collectors_swapped | layout | two quad collectors swapped in the layout script | lvs | core.toml |
 | ry_half_short | schematic of the drawn core | one half of RY a tenth as long | lvs | core.toml |
 | seq_strobe_early | logic | the settle count's end compared one high: strobe a cycle early | seq_bench | zanda_mixer.toml |

@@ -341,7 +341,7 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
 71. **dc_linearity missed at ss_cold, 1.113 % (dclin, static sweep, CI).** The transfer
     compresses within 30 mV of +200 mV at the pins (-1.44 % of full scale at +204 mV,
     +0.81 % at -204 mV); there the IF nodes rise to 0.235 V below vcc (3.0 V), and the
-    corners order as that room does: ss_hot 0.38 V, 0.598 %; tt 0.32 V, 0.592 %; ff_cold
+    corners follow that room roughly: ss_hot 0.38 V, 0.598 %; tt 0.32 V, 0.592 %; ff_cold
     0.25 V, 0.878 %; ss_cold 0.235 V, 1.113 %. The bleed PMOS runs at a Vov of about 0.2 V.
     Three attempts, each with `signoff sim` of dclin at the corners named:
     (1) bleed at 64 units a side (7.8 uA a unit, Vov about 0.15 V) on a two-unit vbp line:
