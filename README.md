@@ -59,22 +59,26 @@ corners that the row is held at.
 
 | row | limit | figure | worst at | bench | status |
 |---|---|---|---|---|---|
-| function_tt | 0 checks failed | 0 | tt | function | met |
-| function | 0 checks failed | 0 at every corner | all four | function | met |
-| conversion_gain | >= 8 dB | 9.11 dB (tt 9.56 dB) | ss_hot | gain | met |
-| dc_linearity | <= 1 % FS | 0.956 % (tt 0.681 %) | ss_hot | dclin | met |
-| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.730 %, trimmed; untrimmed up to 2.76 % | tt, sample 4 | dclin | met |
-| switching_factor | -1 to +1 dB | -0.34 dB (range -0.34 to -0.22) | tt | tmgain | met |
-| wake_up | <= 100 ns | 28.9 ns | ss_hot | wake | met |
-| pd_current | <= 1 uA at 85 C, 3.6 V | 0.051 uA, worst of three control states | ff_cold | ipd | met |
-| active_current | <= 17 mA at tt | 12.23 mA | tt | iact | met |
-| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.480 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, 85 C | vce | met |
-| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.200 V | ss_cold and ss_hot, -40 C | vce | met |
-| iip3 | >= 0 dBm (model) | not built | | model | pending |
-| model_agreement | -1 to +1 dB (model) | not built | | model | pending |
+| function_tt | 0 checks failed | 0 | tt | function (zm_seq co-simulated) | met |
+| function | 0 checks failed | 0 at every corner | all four | function (zm_seq co-simulated) | met |
+| conversion_gain | >= 8 dB | 9.22 dB (tt 9.62 dB) | ss_hot | gain | met |
+| dc_linearity | <= 1 % FS | 1.113 % (tt 0.592 %, ss_hot 0.598 %, ff_cold 0.878 %) | ss_cold | dclin | unmet, pending (three attempts, best 0.994 %) |
+| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.735 %, trimmed; untrimmed up to 2.95 % | tt, sample 4 | dclin | met |
+| switching_factor | -1 to +1 dB | -0.36 dB (range -0.36 to -0.24) | tt | tmgain | met |
+| wake_up | <= 100 ns | 31.9 ns | ss_hot | wake | met |
+| pd_current | <= 1 uA at 85 C, 3.6 V | 0.054 uA, worst of three control states | ff_cold | ipd | met |
+| active_current | <= 17 mA at tt | 14.10 mA | tt | iact | met |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.481 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, 85 C | vce | met |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.216 V | ss_cold and ss_hot, -40 C | vce | met |
+| iip3 | >= 0 dBm (model) | 16.08 dBm (tt 18.01 dBm) | ss_cold | model | met |
+| model_agreement | -1 to +1 dB (model less transistors) | +0.35 dB (range +0.25 to +0.35) | ff_cold | model | met |
 | nf_dsb (stretch) | <= 18 dB, estimate | 27.9 dB (tt 27.0 dB) | ss_hot | noise | unmet, printed |
-| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 69.5 mV | tt | offset | unmet, printed |
-| seq_bench, seq_reset, seq_routed, seq_setup, seq_hold | logic | not built | | | pending |
+| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 75.8 mV | tt | offset | unmet, printed |
+| seq_bench | 0 failures | 0 | logic | seq_tb (Icarus, around the model) | met |
+| seq_reset | 0 unknown outputs | 0 | logic | seq_reset (Icarus) | met |
+| seq_routed | 0 violations | 0 | stock flow | seq_flow | met |
+| seq_setup | >= 0 ns | 7.79 ns | slow Liberty, 5 % derate | seq_flow | met |
+| seq_hold | >= 0 ns | 0.096 ns | fast Liberty | seq_flow | met |
 
 The project's own rows, in the same run, are given in the following table.
 
@@ -85,19 +89,20 @@ The project's own rows, in the same run, are given in the following table.
 | trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.351 LSB | tt, sample 9 | trim | met |
 | trim_monotonic | <= 1 LSB, 10 samples | 0.719 LSB | tt, sample 9 | trim | met |
 | trim_output_monotonic | 0 steps | 0 | every corner | trim | met |
-| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 0.855 % | tt, sample 4 | dclin_held | met |
-| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 1.030 % | tt, sample 6 | dclin_held | unmet, pending |
+| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 1.295 % | tt, sample 4 | dclin_held | unmet, pending |
+| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 0.726 % | tt, sample 6 | dclin_held | met |
 | wcomp_offset | <= 10 mV at the IF pins | 0.084 mV | ss_hot | wcomp_vos | met |
 | wcomp_offset_mismatch | <= 10 mV, 10 samples | 3.47 mV | tt, sample 3 | wcomp_vos | met |
 
-Other figures of the same run: test-mode DC gain 4.60 (ss_hot) to 5.04 (ss_cold); trim
-codes found in the 10 mismatch samples 28 to 37 (nominal parts 32 at every corner); the
-trim settles 10-21 ns after en (trim); the differential IF output of the wake bench is
-settled at once in mixing mode, where the quad chops any trim offset (wake). The noise
-figure is an estimate from .noise with the LO held static in test mode, because ngspice
-has no periodic noise analysis; the bench names what it leaves out. The untrimmed IF
-offset grew from 30 mV (offset, tt, 20 samples, before the comparator's rework and the
-ordered wake) to 69 mV; its cause has not been traced.
+Other figures of the same run: test-mode DC gain 4.70 (ss_hot) to 5.06 (ss_cold); trim
+codes found in the 10 mismatch samples 28 to 37 (nominal parts 31 at every corner); the
+trim settles 11-22 ns after en (trim); the differential IF output of the wake bench is
+settled at once in mixing mode, where the quad chops any trim offset (wake). The model
+bench's fitted parameters and both conversion gains per corner are in the datasheet,
+section 7. The noise figure is an estimate from .noise with the LO held static in test
+mode, because ngspice has no periodic noise analysis; the bench names what it leaves out.
+The untrimmed IF offset grew from 30 mV (offset, tt, 20 samples, before the comparator's
+rework and the ordered wake) to 76 mV; its cause has not been traced.
 
 The test-mode DC transfer at typical, the model's gain and IM3 against RF level and the
 wake are drawn in the datasheet (doc/datasheet.md, section 7), from `make model-sweep`.
@@ -113,14 +118,14 @@ rows; RY and RL are each a pair between two dummies tied to vss. signoff/core.to
 analog) finds no DRC violation and an LVS match of 28 devices and 17 ports, and holds the
 cell alone to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal
 bias and LO-level stand-ins, extracted, capacitance only); its last line in the CI run
-was SIGNOFF PASS. The figures below are from `signoff run signoff/core.toml`; the CI run
-gave the same at ss_cold and ff_cold.
+was SIGNOFF PASS. The figures below are from that run (static DC sweep over +-200 mV,
+extracted view).
 
 | corner | core_dclin.dev_pct_fs | limit |
 |---|---|---|
-| tt, 3.3 V, 27 C | 0.046 % | <= 1 % |
-| ss_cold, 3.0 V, -40 C | 0.032 % | <= 1 % |
-| ff_cold, 3.6 V, -40 C | 0.245 % | <= 1 % |
+| tt, 3.3 V, 27 C | 0.054 % | <= 1 % |
+| ss_cold, 3.0 V, -40 C | 0.038 % | <= 1 % |
+| ff_cold, 3.6 V, -40 C | 0.287 % | <= 1 % |
 
 Against the schematic with estimated wire loads, the extracted core gave the same dclin
 figure at tt (0.658 %) and 0.04 dB less conversion gain (9.64 against 9.69 dB; `signoff
@@ -130,12 +135,16 @@ sim`, tt, before the trim and comparator work).
 
 The range crossings that the four corners do not hold are recorded in doc/crossings.md
 (`make crossings`, outside CI); dclin misses there at best-case passives with slow devices
-at 3.0 V and -40 C (1.55 %), listed in signoff/pending.
+at 3.0 V and -40 C (3.56 %, static sweep), listed in signoff/pending; the function bench
+with the sequencer passes at every crossing.
 
 ### Planted faults
 
 Each fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; it must turn a passing item into a failing one. FAULTS_TEXT
+project; it must turn a passing item into a failing one. In the CI run of the previous
+revision both faults of core.toml and four of the five of zanda_mixer.toml were caught;
+diode_top_drop_long was not (the model bench crashes at ss_cold under it, and a crash is
+no catch) and stands in signoff/pending as a listed miss (design note 72).
 
 | fault | kind | slip | must fail | configuration |
 |---|---|---|---|---|
@@ -226,11 +235,12 @@ everything that failed is on the list signoff/pending.
     make crossings    # each block's shortest bench at the range crossings, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
-machine of this revision, .ci/run on a clean clone with an empty HOME took 35 minutes
-(2107 s) of wall time, over the 30 minutes that CI aims at, and ended in SIGNOFF OPEN
-with every failing item on signoff/pending; the dclin bench with its trim
-search, the held-code bench and the 20 ps vce runs added most of it. On a 2-core machine
-expect about three times the wall time.
+machine, .ci/run on a clean clone with an empty HOME took 39 minutes (2357 s) of wall time
+with the fifth planted fault, over the 30 minutes that CI aims at, and ended in SIGNOFF
+OPEN with every failing item on signoff/pending: signoff gives each fault an equal share
+of the cores, so the two model faults ran their four corners one after another (design
+note 73). The model bench's tone run now runs at reltol 1e-3; the wall time of this
+revision is not measured yet. On a 2-core machine expect about three times the wall time.
 
 ## 6. Files
 

@@ -71,7 +71,7 @@ above, below in; tm, pol, strobe, pass_pos, pass_neg, done out.
   its final value after the time in row wake_up (limit 100 ns). The model's common mode
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
-- The trim DAC settles 11 to 21 ns after en (trim bench).
+- The trim DAC settles 11 to 22 ns after en (trim bench, four corners).
 
 ## 5. Trim procedure
 
@@ -151,7 +151,8 @@ Liberty).
 
 The model bench (benches/model.py, `model`) fits these at each corner and runs the model
 with them; the transistor conversion gain is over one IF period (60-160 ns) of the same
--30 dBm tone.
+-30 dBm tone, simulated at reltol 1e-3 for CI time (about +-0.1 dB of numerical spread
+with the step control, design note 73).
 
 <!-- model: begin -->
 <!-- model: end -->

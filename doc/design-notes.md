@@ -365,3 +365,36 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     every corner and moves cg_err_db to -5.90 (tt), -5.31 (ss_cold), -8.74 (ss_hot) and
     -2.40 dB (ff_cold), so model_agreement fails. The first fault stays, listed in
     signoff/pending as a miss.
+73. **CI took 39 minutes (2357 s, .ci/run on a clean clone) with the fifth planted fault.**
+    signoff gives each fault an equal share of the cores, one of eight with five faults,
+    so the two model faults ran the model bench's four corners one after another
+    (mid_tail_sink_half 19 minutes: about 4.8 minutes a corner, most of it the 160 ns
+    transistor tone run). The step limit is not what costs: without it, or at 40 ps, the
+    run took as long, the error control at reltol 1e-4 keeping the steps near 8 ps. Fix:
+    the model bench's tone run alone at reltol 1e-3 (with the 20 ps limit that the tone
+    measurement needs): 66 s against 174 s at tt. The transistor gain of the -30 dBm tone
+    moves with the step control by about +-0.1 dB (tt: 9.617 dB at 1e-4, 9.687 dB at 1e-4
+    with 10 ps steps, 9.558 dB at 3e-4, 9.746 dB at 1e-3), which the +-1 dB row carries;
+    `signoff sim` of model gave cg_err_db +0.22 dB at tt and +0.11 dB at ss_cold (94 s
+    and 168 s on one core). DC sweeps at 8 mV steps in place of 4 mV saved almost nothing
+    (each sweep's operating point from scratch costs most) and were not kept.
+74. **The top of the IF swing (dc_linearity at ss_cold, 1.113 %; dc_linearity_held_cold,
+    sample 4, 1.295 %).** Exploration decks of dclin and dclin_held that write each
+    device's room over the sweep (outside the project's benches): at ss_cold, at +-204 mV
+    at the pins, the follower on the rising side runs at VCE 0.256 V, in quasi-
+    saturation, and its bleed PMOS at VSD 0.244 V; in held_cold sample 4 at -40 C they
+    reach 0.260 V and 0.238 V (sample 1, 0.675 %: 0.293 V and 0.276 V). With the
+    followers' collectors tied straight to vcc (an exploration only: their VCE then
+    grows by one VBE, which the 1.5 V limit does not allow) dclin at ss_cold read 0.857 % and held_cold sample 4
+    1.054 %; so the followers' saturation costs about 0.25 % of full scale, the bleed
+    (note 71, attempt 1) about 0.12 %, and the rest of sample 4's miss was not
+    attributed. The follower's VCE is about vcc - V(IF node), so it spans the node's
+    whole swing: 0.256 to 1.311 V at 3.0 V (ss_cold), while the vce row reads 1.426 V
+    at -40 C and 1.481 V at 85 C at 3.6 V. The IF level can't simply move down: its
+    quiescent drop rises with the supply, 0.762 V at 3.0 V against 0.875 V at 3.6 V
+    (ss_cold, operating point), because the tail sink sits at 0.31 V against 0.74 V and
+    an HV NMOS unit of the ng line carries 53.6 uA at 0.30 V against 60.2 uA at 0.75 V
+    (ss, -40 C, device sweep; 20u/1u: 57.6 uA against 61.5 uA). Room at 3.0 V without
+    breaking 1.5 V at 3.6 V needs an IF level that does not follow the supply: sinks
+    that hold their current from 0.3 to 0.75 V, or a bleed that grows with the supply by
+    as much, and then the level about 0.07 V lower. Not tried yet.

@@ -14,20 +14,20 @@ The following table covers the findings made before and during the first design 
 
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
-| R1 | RF common mode above the converter collectors forward-biases base-collector at 3.0 V | high | rfcm from a replica of xp + 0.25 V; collectors straight into the diodes; split RY | vce, dclin | CI, all four corners | met: dclin and vce meet their limits at every corner |
-| R2 | levels from iref x rsil move 0.68x to 1.35x over corners | high | currents proportional to iref R_rppd / R_rsil, so rsil drops follow rppd only | bias (drops printed), dclin | CI, all four corners; `make crossings` | met at the corners; at the crossing of best-case passives with slow devices at -40 C the drops fall 15 % with rppd and dclin misses (1.55 %), listed as crossings in signoff/pending (doc/crossings.md) |
-| R3 | no room for the test-mode IF swing | high | VCB near -0.4 V on lower pair and quad, HV cascodes, bleed | dclin (headroom figures) | CI, all four corners | met |
+| R1 | RF common mode above the converter collectors forward-biases base-collector at 3.0 V | high | rfcm from a replica of xp + 0.25 V; collectors straight into the diodes; split RY | vce, dclin | CI, all four corners | vce met at every corner; dclin met at tt, ss_hot and ff_cold, unmet at ss_cold (1.113 %, compression at +200 mV where the IF nodes near vcc; pending, design note 71) |
+| R2 | levels from iref x rsil move 0.68x to 1.35x over corners | high | currents proportional to iref R_rppd / R_rsil, so rsil drops follow rppd only | bias (drops printed), dclin | CI, all four corners; `make crossings` | met at the corners; at the crossing of best-case passives with slow devices at -40 C the drops fall 15 % with rppd and dclin misses (3.56 %, static sweep), listed as crossings in signoff/pending (doc/crossings.md) |
+| R3 | no room for the test-mode IF swing | high | VCB near -0.4 V on lower pair and quad, HV cascodes, bleed | dclin (headroom figures) | CI, all four corners | met at tt, ss_hot and ff_cold; at ss_cold the IF nodes rise to 0.235 V below vcc at +200 mV, the bleed PMOS runs short of room and dclin reads 1.113 % (pending, design note 71) |
 | R4 | wake-up slews mirror gates of several pF from 100 uA | high | gate line driven from a 0.5 mA diode branch | wake | CI, all four corners | met |
-| R5 | per-instance area mismatch of the tanh^-1 cell bends the transfer | high | four instances each; six-bit trim found by the tester's search | dc_linearity_mismatch (10 samples) | CI, tt, 10 samples | met with the code found at 27 C (MM_TRIM; untrimmed up to MM_UNTRIM) |
+| R5 | per-instance area mismatch of the tanh^-1 cell bends the transfer | high | four instances each; six-bit trim found by the tester's search | dc_linearity_mismatch (10 samples) | CI, tt, 10 samples | met with the code found at 27 C (0.735 %; untrimmed up to 2.95 %) |
 | R6 | limiter loads tie collectors to vcc in power-down | high | limiter tops and input bias collapse to vss | vce_powerdown | CI, all corners, -40 and 85 C, 3.6 V | met |
 | R7 | VCE spike on the en edges | medium | ordered shutdown and wake (see V7) | vce_active | CI, same runs | met |
 | R8 | undegenerated preamp saturates at +-200 mV | high | comparator inputs summed through matched rppd branches (see V1) | function | CI, all four corners | met |
 | R9 | a dead comparator passes every die | high | verdicts reset to outside; only a resolving latch clears them | fault strobe_shifter_stuck against function_tt | CI, faults check | caught |
-| R10 | the function bench drives the test-mode pins itself | medium | zm_seq co-simulated through d_cosim (Icarus) drives tm, pol and strobe and reads the verdicts; the tester gives clock, start, settle, levels and thresholds | function (six sequences: pass_pos, pass_neg, done, each strobe's verdicts) | CI, all four corners; `make crossings` | RESULT_R10 |
+| R10 | the function bench drives the test-mode pins itself | medium | zm_seq co-simulated through d_cosim (Icarus) drives tm, pol and strobe and reads the verdicts; the tester gives clock, start, settle, levels and thresholds | function (six sequences: pass_pos, pass_neg, done, each strobe's verdicts) | CI, all four corners; `make crossings` | met: 0 errors at every corner and at the six crossings; the planted strobe_shifter_stuck fails function_tt |
 | R11 | tail capacitance and diode self-heating shift RF gain against DC gain | medium | mid-tail at AC ground; equal current density | switching_factor (tmgain) | CI, all four corners | met |
 | R12 | gain closes only just after extraction | medium | DC gain aimed near 5 | conversion_gain, extracted core | CI, all four corners | met with the core extracted |
 | R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 5 | recorded there |
-| S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | 85 C met (HELD_HOT); -40 C unmet (HELD_COLD, one sample of 10, compression within 30 mV of each end), pending |
+| S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | 85 C met (0.726 %, on a slow transient ramp, design note 70); -40 C unmet (1.295 %, one sample of 10, compression within 30 mV of each end), pending |
 | S2 | RF pins held at the active common mode in power-down put 1.7 V across the diodes | high | vls follows rfcm down to 0 (PMOS and NMOS switch); magnitudes taken | vce_powerdown | CI, all corners, -40 and 85 C | met |
 | S3 | with the drops at their tolerance the lower-pair tail leaves saturation at ss_cold | high | levels recomputed as built | dclin (tail_min_v, emid_min_v), gain | CI, ss_cold | met at the corner; see R2 for the crossing |
 
@@ -45,7 +45,7 @@ The following table covers the review of the first revision as built.
 | V6 | the noise bench used 50 ohm a side | low | 25 ohm a side; the bench names what the static-LO estimate leaves out | nf_dsb (stretch) | CI | printed, unmet (27.0 dB at tt); design note 38 |
 | V7 | limiter stage 1 at 2.58 V and lower pair at 1.68 V on wake | high | headers open about 3 ns after the sinks; off steering bases hang from top1; cascode gate ramps | vce_active | CI, all corners, -40 and 85 C, 3.6 V | met |
 | V8 | quad emitters float in power-down (1.50-1.59 V); runs stop at 85 C | high | zm_pdc ties tail, emid, qp and qn to rfcm in power-down; a 20 ps step limit in the vce bench | vce_powerdown | CI, same runs | met; every run reaches its end |
-| V9 | the trim settles 60-90 ns after en | medium | 40 uA reference, 1 um units | trim bench, t_trim_settle_ns (printed) | CI, all corners | 10-21 ns over corners and crossings |
+| V9 | the trim settles 60-90 ns after en | medium | 40 uA reference, 1 um units | trim bench, t_trim_settle_ns (printed) | CI, all corners | 11-22 ns at the four corners and the ten tt samples |
 | V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | CI, noise at all four corners | a figure at every corner, 25.8 (ff_cold) to 27.9 dB (ss_hot), printed |
 | V11 | the trim DAC is dead | high | the reference diode's drain is the port itrim | trim_bits, trim_reach, trim_monotonic (project rows); fault trim_reference_open | CI | met; the planted dead trim fails trim_reach |
 | V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 4) | function | CI, all four corners | met |
