@@ -17,11 +17,6 @@ Rsn   srn   rfn 50
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
-* reltol 1e-3 for this run alone, for CI time (the model bench runs four times in the
-* faults check, one corner after another): at tt the gain read 9.75 dB against 9.62 dB
-* at the project's 1e-4 and 9.69 dB at 1e-4 with 10 ps steps (design note 73); the step
-* limit of 20 ps holds the tone measurement's 20 points an RF period
-option reltol=1e-3
 tran 10p 160n 0 20p uic
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

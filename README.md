@@ -238,9 +238,11 @@ everything that failed is on the list signoff/pending.
 machine, .ci/run on a clean clone with an empty HOME took 39 minutes (2357 s) of wall time
 with the fifth planted fault, over the 30 minutes that CI aims at, and ended in SIGNOFF
 OPEN with every failing item on signoff/pending: signoff gives each fault an equal share
-of the cores, so the two model faults ran their four corners one after another (design
-note 73). The model bench's tone run now runs at reltol 1e-3; the wall time of this
-revision is not measured yet. On a 2-core machine expect about three times the wall time.
+of the cores (one each with five faults), so each of the two model faults runs the model
+bench's four corners one after another, 19 minutes after the 19-minute spec stage. A
+looser tolerance for the model bench's tone run stopped at ss_hot and was not kept
+(design note 73); CI stays over its 30-minute aim. On a 2-core machine expect about
+three times the wall time.
 
 ## 6. Files
 

@@ -151,8 +151,8 @@ Liberty).
 
 The model bench (benches/model.py, `model`) fits these at each corner and runs the model
 with them; the transistor conversion gain is over one IF period (60-160 ns) of the same
--30 dBm tone, simulated at reltol 1e-3 for CI time (about +-0.1 dB of numerical spread
-with the step control, design note 73).
+-30 dBm tone (its numerical spread with the step control is about +-0.1 dB, design note
+73).
 
 <!-- model: begin -->
 <!-- model: end -->

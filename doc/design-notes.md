@@ -367,17 +367,24 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     signoff/pending as a miss.
 73. **CI took 39 minutes (2357 s, .ci/run on a clean clone) with the fifth planted fault.**
     signoff gives each fault an equal share of the cores, one of eight with five faults,
-    so the two model faults ran the model bench's four corners one after another
+    so the two model faults run the model bench's four corners one after another
     (mid_tail_sink_half 19 minutes: about 4.8 minutes a corner, most of it the 160 ns
     transistor tone run). The step limit is not what costs: without it, or at 40 ps, the
-    run took as long, the error control at reltol 1e-4 keeping the steps near 8 ps. Fix:
-    the model bench's tone run alone at reltol 1e-3 (with the 20 ps limit that the tone
-    measurement needs): 66 s against 174 s at tt. The transistor gain of the -30 dBm tone
+    run took as long, the error control at reltol 1e-4 keeping the steps near 8 ps. The
+    tone run alone at reltol 1e-3 took 66 s against 174 s at tt, but in CI it stopped at
+    ss_hot, 55 ns, with "timestep too small" in the follower diode Q14 (the device of note
+    53), so iip3 and model_agreement had no figure there and both model faults could
+    catch nothing (CI failed, 1697 s). Single runs of that deck at ss_hot: 5e-4 and 3e-4
+    stop the same way, 2e-4 gets through (130 s); KLU in place of the sparse solver, at
+    1e-4, took 150 s against 174 s (tt). The transistor gain of the -30 dBm tone also
     moves with the step control by about +-0.1 dB (tt: 9.617 dB at 1e-4, 9.687 dB at 1e-4
-    with 10 ps steps, 9.558 dB at 3e-4, 9.746 dB at 1e-3), which the +-1 dB row carries;
-    `signoff sim` of model gave cg_err_db +0.22 dB at tt and +0.11 dB at ss_cold (94 s
-    and 168 s on one core). DC sweeps at 8 mV steps in place of 4 mV saved almost nothing
-    (each sweep's operating point from scratch costs most) and were not kept.
+    with 10 ps steps, 9.558 dB at 3e-4, 9.746 dB at 1e-3). Nothing kept: a tolerance that
+    holds at one corner by a margin of one setting is no fix, and none of the rest brings
+    a model fault's four corners near the 11 minutes that CI's 30 leave after the spec
+    stage (1108-1190 s); at 2e-4 they would take about 14. The tone run stays at the
+    project's 1e-4, and CI stays over the 30 minutes it aims at (README, section 5).
+    DC sweeps at 8 mV steps in place of 4 mV saved almost nothing (each sweep's operating
+    point from scratch costs most) and were not kept.
 74. **The top of the IF swing (dc_linearity at ss_cold, 1.113 %; dc_linearity_held_cold,
     sample 4, 1.295 %).** Exploration decks of dclin and dclin_held that write each
     device's room over the sweep (outside the project's benches): at ss_cold, at +-204 mV
