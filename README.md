@@ -47,8 +47,8 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ## 2. Results
 
-Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in this
-revision's clean-clone CI: the named bench at the four corners (tt 3.3 V 27 C, ss_cold
+Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in the
+clean-clone CI run named in section 5: the named bench at the four corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_cold 3.6 V -40 C; slow corners with worst-case passives
 and HBTs), kit models from signoff. The view is the schematic with the drawn core
 extracted (capacitance only); the other blocks are simulated from their SPICE netlists with
@@ -141,8 +141,8 @@ with the sequencer passes at every crossing.
 ### Planted faults
 
 Each fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; it must turn a passing item into a failing one. In the CI run of the previous
-revision both faults of core.toml and four of the five of zanda_mixer.toml were caught;
+project; it must turn a passing item into a failing one. In the CI run named in section 5
+both faults of core.toml and four of the five of zanda_mixer.toml were caught;
 diode_top_drop_long was not (the model bench crashes at ss_cold under it, and a crash is
 no catch) and stands in signoff/pending as a listed miss (design note 72).
 
@@ -235,14 +235,15 @@ everything that failed is on the list signoff/pending.
     make crossings    # each block's shortest bench at the range crossings, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
-machine, .ci/run on a clean clone with an empty HOME took 39 minutes (2357 s) of wall time
-with the fifth planted fault, over the 30 minutes that CI aims at, and ended in SIGNOFF
+machine, .ci/run on a clean clone with an empty HOME took 37 minutes (2233 s) of wall time
+at commit 5f929d1, whose circuits and benches this revision keeps (39 minutes, 2357 s, in
+an earlier run of the same), over the 30 minutes that CI aims at, and ended in SIGNOFF
 OPEN with every failing item on signoff/pending: signoff gives each fault an equal share
 of the cores (one each with five faults), so each of the two model faults runs the model
-bench's four corners one after another, 19 minutes after the 19-minute spec stage. A
-looser tolerance for the model bench's tone run stopped at ss_hot and was not kept
-(design note 73); CI stays over its 30-minute aim. On a 2-core machine expect about
-three times the wall time.
+bench's four corners one after another, which takes about 18 minutes after a spec stage
+of about 19. A looser tolerance for the model bench's tone run stopped at ss_hot and was
+not kept (design note 73); CI stays over its 30-minute aim. On a 2-core machine expect
+about three times the wall time.
 
 ## 6. Files
 
