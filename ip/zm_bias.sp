@@ -1,8 +1,9 @@
 *-------------------------------------------------------------------------------
 * zm_bias.sp  rsil-referenced bias, gate lines and power-down
 *-------------------------------------------------------------------------------
-* Every output current is iref*R_rppd/R_rsil times a ratio, so a drop across
-* rsil carried by it is flat. Sinks are 10u/0.5u units of 62.5 uA at tt.
+* Every output current but the bleed gate's is iref*R_rppd/R_rsil times a ratio, so a
+* drop across rsil carried by it is flat; the bleed gate (below) and the trim reference
+* take part or all of theirs from a direct copy of iref. Sinks are 10u/0.5u units of 62.5 uA at tt.
 .subckt zm_bias iref enh tmh tail emid t1 t2 tbp tbn tcmp trep itrim vcasq vbp
 + vcc vss
 
@@ -55,11 +56,33 @@ XMgc2  gcmp tmb vss  vss  sg13_hv_nmos w=2u   l=0.45u
 XMtcmp tcmp gcmp vss vss  sg13_hv_nmos w=50u  l=0.5u ng=5
 Cw5   gcmp vss  10f
 
-* bleed gate: 62.5 uA into four PMOS units; the bleed devices are 32 units (Vov ~0.2 V)
-XMvb1  vbp  ng   vss vss  sg13_hv_nmos w=10u  l=0.5u
+* bleed gate: three currents into four PMOS units; the bleed devices are 32 units (Vov
+* ~0.2 V). The IF nodes' drop below vcc rose 0.11 V from 3.0 to 3.6 V (the tail sinks'
+* VDS, 0.31 against 0.74 V) and 0.12 V from -40 to 85 C with a bleed of rsil-referenced
+* units alone, so the top of the swing had no room at 3.0 V, -40 C while the followers'
+* VCE reached 1.48 V at 3.6 V, 85 C (design notes 74, 75). The three parts:
+* - a unit of the ng line (rsil-referenced, as before), now a fifth of it;
+* - (vcc - VSG - VGS)/R through rppd and an NMOS diode: grows with the supply;
+* - a direct copy of iref (as the trim reference): I*RL follows rsil, +0.31 %/K, so it
+*   lifts the IF nodes more at 85 C than at -40 C.
+* IF drop at the operating point (ss, mid code) against the first bleed: 0.821 against
+* 0.762 V at -40 C, 3.0 V; 0.930 against 0.875 V at -40 C, 3.6 V; 0.984 against 0.991 V
+* at 85 C, 3.6 V; 0.892 against 0.880 V at 85 C, 3.0 V; ff, -40 C, 3.6 V: 0.805 against
+* 0.766 V. Both parts that iref and vcc feed open in power-down.
+XMvb1  vbp  ng   vss vss  sg13_hv_nmos w=1.88u l=0.5u
+XRvs   vbp  vbd  vss      rppd w=1u l=266u
+XMvbd  vbd  vbd  vbr vss  sg13_hv_nmos w=10u  l=0.5u
+XMvbw  vbr  enh  vss vss  sg13_hv_nmos w=4u   l=0.45u
+XMvbx  vbp  enh  vb1 vss  sg13_hv_nmos w=4u   l=0.45u
+XMvbi  vb1  iref svb vss  sg13_hv_nmos w=11.28u l=1u
+XRvb   svb  vss  vss      rppd w=1u l=67u
 XMvb2  vbp  vbp  vcc vcc  sg13_hv_pmos w=40u  l=0.5u ng=4
 XMvbs  vbp  enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
 Cw6   vbp  vss  20f
+Cw10  vbd  vss  10f
+Cw11  vbr  vss  5f
+Cw12  vb1  vss  5f
+Cw13  svb  vss  5f
 
 * cascode gate: flat drop of 0.25 mA across rsil
 XMch   hc   enbc vcc vcc  sg13_hv_pmos w=40u  l=0.45u ng=4

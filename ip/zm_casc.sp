@@ -7,7 +7,8 @@
 XMcp  ifnp vcasq qp  vss  sg13_hv_nmos w=200u l=0.5u ng=20
 XMcn  ifnn vcasq qn  vss  sg13_hv_nmos w=200u l=0.5u ng=20
 
-* bleed: 0.5 mA a side (32 units on the zm_bias vbp line, low Vov for the 0.35 V of room)
+* bleed: about 0.5 mA a side (32 units on the zm_bias vbp line, whose current grows with
+* the supply and with temperature; low Vov for the 0.35 V of room)
 XMbp  ifnp vbp  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=32
 XMbn  ifnn vbp  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=32
 

@@ -81,3 +81,9 @@ staircase; 3.56 % in this revision's static sweep). That analysis is from the fi
 revision's runs; how much of the larger figure now comes from the static sweep's wider
 reading and how much from the circuit's changes since has not been traced. The case is listed in signoff/pending (crossings) with this cause; the mend is a reference
 that does not follow rppd, or a mid-tail sink with less saturation voltage.
+
+After the bleed of design note 75 (its current grows with the supply and with
+temperature), `signoff sim benches/crossings.toml dclin --corner rbcs_ss_cold` read
+2.17 % there (trim code 31, test-mode DC gain 4.80); the other crossings and benches in
+the table above were not rerun after that change, so the table is of the revision
+before it.

@@ -355,7 +355,8 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     None was kept: the row stands in signoff/pending at 1.113 % with the best figure
     0.994 %. The remaining ~0.95 % at ss_cold with the bleed widened says the bleed is not
     the whole cause; the next step is the DC convergence of the wider bleed (the same NaN
-    failure as note 70) and the +x end's other limit.
+    failure as note 70) and the +x end's other limit. The cause was traced in note 74 and
+    mended in note 75 (a fourth attempt, kept).
 72. **The first planted model fault was no catch in CI (faults, diode_top_drop_long).**
     One digit too long, the diode-top resistor kills the mixer at ss_cold (test-mode DC
     gain 6e-6), where the model bench cannot find IM3 above its floor (slope 0.9 dB/dB)
@@ -392,8 +393,8 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     saturation, and its bleed PMOS at VSD 0.244 V; in held_cold sample 4 at -40 C they
     reach 0.260 V and 0.238 V (sample 1, 0.675 %: 0.293 V and 0.276 V). With the
     followers' collectors tied straight to vcc (an exploration only: their VCE then
-    grows by one VBE, which the 1.5 V limit does not allow) dclin at ss_cold read 0.857 % and held_cold sample 4
-    1.054 %; so the followers' saturation costs about 0.25 % of full scale, the bleed
+    grows by one VBE, which the 1.5 V limit does not allow) dclin at ss_cold read
+    0.857 % and held_cold sample 4 1.054 %; so the followers' saturation costs about 0.25 % of full scale, the bleed
     (note 71, attempt 1) about 0.12 %, and the rest of sample 4's miss was not
     attributed. The follower's VCE is about vcc - V(IF node), so it spans the node's
     whole swing: 0.256 to 1.311 V at 3.0 V (ss_cold), while the vce row reads 1.426 V
@@ -404,4 +405,35 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     (ss, -40 C, device sweep; 20u/1u: 57.6 uA against 61.5 uA). Room at 3.0 V without
     breaking 1.5 V at 3.6 V needs an IF level that does not follow the supply: sinks
     that hold their current from 0.3 to 0.75 V, or a bleed that grows with the supply by
-    as much, and then the level about 0.07 V lower. Not tried yet.
+    as much, and then the level about 0.07 V lower. Done with the bleed in note 75.
+75. **The bleed made to follow the supply and temperature (dc_linearity at ss_cold, note
+    74's mend).** With the bleed all rsil-referenced, the IF nodes' drop below vcc at the
+    operating point (ss, mid code) read 0.762 V at -40 C, 3.0 V, 0.875 V at -40 C, 3.6 V,
+    0.880 V at 85 C, 3.0 V and 0.991 V at 85 C, 3.6 V (ff, -40 C, 3.6 V: 0.766 V): the
+    tail sinks' current rises with their VDS, and the drop with temperature. The top of
+    the swing needs a larger drop at 3.0 V and -40 C; the vce row allows no larger one at
+    3.6 V. Four bleed references, each tried in operating points and then in `signoff
+    sim` of dclin at the four corners and vce (exploration tree, schematic with the core
+    extracted):
+    (a) (vcc - VSG)/R, rsil: dclin 0.219 % at ss_cold, but the level moved down at every
+    supply and vce_active read 1.529 V (ss, -40 C) and 1.606 V (ss, 85 C).
+    (b) (vcc - VSG - VGS)/R, rsil, 680 squares: drop 0.855/0.872 V at -40 C, 3.0/3.6 V;
+    dclin 0.300 % (ss_cold), 0.476 % (ss_hot), 0.652 % (tt), but 3.38 % at ff_cold: the
+    offset VSG + VGS follows the MOS corner, so at ff the bleed grew and the IF nodes rose
+    to 0.18 V below vcc.
+    (c) a direct copy of iref (I*RL follows rsil, +0.31 %/K): dclin 0.402 / 0.440 / 0.791 /
+    0.235 % (ss_cold, tt, ss_hot, ff_cold), but vce_active 1.536 V (ss, -40 C, 3.6 V): the
+    copy has none of the ng unit's output conductance, so the drop's supply dependence
+    grew to 0.156 V.
+    (d) kept: the three in parallel, a fifth of the ng unit, (vcc - VSG - VGS)/R through
+    266 squares of rppd, and an iref copy of 11.28/1 um over 67 squares of rppd, sized on
+    operating points to drop 0.821 / 0.930 / 0.984 / 0.892 V (ss at -40 C 3.0 V, -40 C
+    3.6 V, 85 C 3.6 V, 85 C 3.0 V) and 0.805 V (ff, -40 C, 3.6 V). dclin: 0.444 % (ss_cold),
+    0.482 % (tt), 0.573 % (ss_hot), 0.531 % (ff_cold); vce_active 1.481 V (ss, -40 C),
+    1.474 V (ss, 85 C), 1.385 V (ff), 1.439 V (tt); dclin under mismatch 0.565 % worst of
+    10 (tt); wake 18.9 ns (ss_hot); pd current 0.054 uA (ff_cold, 85 C, 3.6 V). In
+    dclin_held, sample 10 then found no operating point at -40 C (every stepping method,
+    the rfcm clamp named, as at 85 C in note 70), so the -40 C transfer moved to the slow
+    ramp as well: held_cold 0.610 % and held_hot 0.677 %, worst of 10 (sample 4, 1.295 %
+    before, now 0.472 % on the ramp). The cost is the vce margin: 19 mV at ss, -40 C,
+    3.6 V.
