@@ -61,19 +61,19 @@ corners that the row is held at.
 |---|---|---|---|---|---|
 | function_tt | 0 checks failed | 0 | tt | function (zm_seq co-simulated) | met |
 | function | 0 checks failed | 0 at every corner | all four | function (zm_seq co-simulated) | met |
-| conversion_gain | >= 8 dB | 9.22 dB (tt 9.62 dB) | ss_hot | gain | met |
-| dc_linearity | <= 1 % FS | 1.113 % (tt 0.592 %, ss_hot 0.598 %, ff_cold 0.878 %) | ss_cold | dclin | unmet, pending (three attempts, best 0.994 %) |
-| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.735 %, trimmed; untrimmed up to 2.95 % | tt, sample 4 | dclin | met |
-| switching_factor | -1 to +1 dB | -0.36 dB (range -0.36 to -0.24) | tt | tmgain | met |
-| wake_up | <= 100 ns | 31.9 ns | ss_hot | wake | met |
+| conversion_gain | >= 8 dB | 9.22 dB (tt 9.64 dB) | ss_hot | gain | met |
+| dc_linearity | <= 1 % FS | 0.573 % (tt 0.482 %, ss_cold 0.444 %, ff_cold 0.531 %) | ss_hot | dclin | met |
+| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.565 %, trimmed; untrimmed up to 4.64 % | tt, sample 2 | dclin | met |
+| switching_factor | -1 to +1 dB | -0.36 dB (range -0.36 to -0.25) | tt | tmgain | met |
+| wake_up | <= 100 ns | 22.5 ns | tt | wake | met |
 | pd_current | <= 1 uA at 85 C, 3.6 V | 0.054 uA, worst of three control states | ff_cold | ipd | met |
-| active_current | <= 17 mA at tt | 14.10 mA | tt | iact | met |
-| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.481 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, 85 C | vce | met |
-| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.216 V | ss_cold and ss_hot, -40 C | vce | met |
-| iip3 | >= 0 dBm (model) | 16.08 dBm (tt 18.01 dBm) | ss_cold | model | met |
-| model_agreement | -1 to +1 dB (model less transistors) | +0.35 dB (range +0.25 to +0.35) | ff_cold | model | met |
+| active_current | <= 17 mA at tt | 14.08 mA | tt | iact | met |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.481 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, -40 C | vce | met |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.220 V | ss_cold and ss_hot, -40 C | vce | met |
+| iip3 | >= 0 dBm (model) | 17.85 dBm (tt 19.13 dBm) | ss_hot | model | met |
+| model_agreement | -1 to +1 dB (model less transistors) | +0.35 dB (range +0.23 to +0.35) | ff_cold | model | met |
 | nf_dsb (stretch) | <= 18 dB, estimate | 27.9 dB (tt 27.0 dB) | ss_hot | noise | unmet, printed |
-| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 75.8 mV | tt | offset | unmet, printed |
+| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 80.3 mV | tt | offset | unmet, printed |
 | seq_bench | 0 failures | 0 | logic | seq_tb (Icarus, around the model) | met |
 | seq_reset | 0 unknown outputs | 0 | logic | seq_reset (Icarus) | met |
 | seq_routed | 0 violations | 0 | stock flow | seq_flow | met |
@@ -86,23 +86,26 @@ The project's own rows, in the same run, are given in the following table.
 |---|---|---|---|---|---|
 | trim_reach | >= 27 mV | 43.9 mV | ff_cold | trim | met |
 | trim_bits | <= 0.5 LSB | 0.089 LSB | ff_cold | trim | met |
-| trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.351 LSB | tt, sample 9 | trim | met |
-| trim_monotonic | <= 1 LSB, 10 samples | 0.719 LSB | tt, sample 9 | trim | met |
+| trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.231 LSB | tt, sample 7 | trim | met |
+| trim_monotonic | <= 1 LSB, 10 samples | 0.429 LSB | tt, sample 7 | trim | met |
 | trim_output_monotonic | 0 steps | 0 | every corner | trim | met |
-| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 1.295 % | tt, sample 4 | dclin_held | unmet, pending |
-| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 0.726 % | tt, sample 6 | dclin_held | met |
+| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 0.610 % | tt, sample 9 | dclin_held | met |
+| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 0.677 % | tt, sample 3 | dclin_held | met |
 | wcomp_offset | <= 10 mV at the IF pins | 0.084 mV | ss_hot | wcomp_vos | met |
 | wcomp_offset_mismatch | <= 10 mV, 10 samples | 3.47 mV | tt, sample 3 | wcomp_vos | met |
 
-Other figures of the same run: test-mode DC gain 4.70 (ss_hot) to 5.06 (ss_cold); trim
-codes found in the 10 mismatch samples 28 to 37 (nominal parts 31 at every corner); the
+Other figures of the same run: test-mode DC gain 4.70 (ss_hot) to 5.09 (ss_cold); trim
+codes found in the 10 mismatch samples 24 to 37 (nominal parts 31 at every corner); the
 trim settles 11-22 ns after en (trim); the differential IF output of the wake bench is
 settled at once in mixing mode, where the quad chops any trim offset (wake). The model
 bench's fitted parameters and both conversion gains per corner are in the datasheet,
 section 7. The noise figure is an estimate from .noise with the LO held static in test
 mode, because ngspice has no periodic noise analysis; the bench names what it leaves out.
 The untrimmed IF offset grew from 30 mV (offset, tt, 20 samples, before the comparator's
-rework and the ordered wake) to 76 mV; its cause has not been traced.
+rework and the ordered wake) to 80 mV; its cause has not been traced. The mismatch
+samples of this revision are evidently new draws (codes 24-37 against 28-37 before the
+bleed's added devices of design note 75), so a sample number does not name the same part
+as before.
 
 The test-mode DC transfer at typical, the model's gain and IM3 against RF level and the
 wake are drawn in the datasheet (doc/datasheet.md, section 7), from `make model-sweep`.
@@ -135,8 +138,9 @@ sim`, tt, before the trim and comparator work).
 
 The range crossings that the four corners do not hold are recorded in doc/crossings.md
 (`make crossings`, outside CI); dclin misses there at best-case passives with slow devices
-at 3.0 V and -40 C (3.56 %, static sweep), listed in signoff/pending; the function bench
-with the sequencer passes at every crossing.
+at 3.0 V and -40 C (2.17 % after the bleed of design note 75, 3.56 % before; static
+sweep), listed in signoff/pending; the function bench with the sequencer passed at every
+crossing before that change, and the crossings were not rerun after it.
 
 ### Planted faults
 
@@ -235,15 +239,16 @@ everything that failed is on the list signoff/pending.
     make crossings    # each block's shortest bench at the range crossings, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
-machine, .ci/run on a clean clone with an empty HOME took 37 minutes (2233 s) of wall time
-at commit 5f929d1, whose circuits and benches this revision keeps (39 minutes, 2357 s, in
-an earlier run of the same), over the 30 minutes that CI aims at, and ended in SIGNOFF
-OPEN with every failing item on signoff/pending: signoff gives each fault an equal share
-of the cores (one each with five faults), so each of the two model faults runs the model
-bench's four corners one after another, which takes about 18 minutes after a spec stage
-of about 19. A looser tolerance for the model bench's tone run stopped at ss_hot and was
-not kept (design note 73); CI stays over its 30-minute aim. On a 2-core machine expect
-about three times the wall time.
+machine, .ci/run on a clean clone with an empty HOME took 41 minutes (2483 s) of wall time
+at commit 7839387, whose circuits and benches this revision keeps (a `make model-sweep`
+ran beside it on two cores; the revision before the bleed of design note 75 took 2233 s).
+It ended in SIGNOFF OPEN: every row of the specification met, and the one open item, the
+planted fault diode_top_drop_long, on signoff/pending. That is over the 30 minutes that
+CI aims at: signoff gives each fault an equal share of the cores (one each with five
+faults), so each of the two model faults runs the model bench's four corners one after
+another, 18-21 minutes after a spec stage of about 20. A looser tolerance for the model
+bench's tone run stopped at ss_hot and was not kept (design note 73). On a 2-core machine
+expect about three times the wall time.
 
 ## 6. Files
 

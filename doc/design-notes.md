@@ -434,6 +434,8 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     10 (tt); wake 18.9 ns (ss_hot); pd current 0.054 uA (ff_cold, 85 C, 3.6 V). In
     dclin_held, sample 10 then found no operating point at -40 C (every stepping method,
     the rfcm clamp named, as at 85 C in note 70), so the -40 C transfer moved to the slow
-    ramp as well: held_cold 0.610 % and held_hot 0.677 %, worst of 10 (sample 4, 1.295 %
-    before, now 0.472 % on the ramp). The cost is the vce margin: 19 mV at ss, -40 C,
-    3.6 V.
+    ramp as well: held_cold 0.610 % and held_hot 0.677 %, worst of 10 (1.295 % and
+    0.726 % before). The samples are evidently new draws, not the same parts: the trim
+    codes found now span 24-37 against 28-37 and the untrimmed transfer reads up to
+    4.64 % against 2.95 %, which a common bleed can't do, so the added devices changed
+    what each sample draws. The cost is the vce margin: 19 mV at ss, -40 C, 3.6 V.

@@ -14,11 +14,11 @@ The following table covers the findings made before and during the first design 
 
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
-| R1 | RF common mode above the converter collectors forward-biases base-collector at 3.0 V | high | rfcm from a replica of xp + 0.25 V; collectors straight into the diodes; split RY | vce, dclin | CI, all four corners | vce met at every corner; dclin met at tt, ss_hot and ff_cold, unmet at ss_cold (1.113 %, compression at +200 mV where the IF nodes near vcc; pending, design note 71) |
-| R2 | levels from iref x rsil move 0.68x to 1.35x over corners | high | currents proportional to iref R_rppd / R_rsil, so rsil drops follow rppd only | bias (drops printed), dclin | CI, all four corners; `make crossings` | met at the corners; at the crossing of best-case passives with slow devices at -40 C the drops fall 15 % with rppd and dclin misses (3.56 %, static sweep), listed as crossings in signoff/pending (doc/crossings.md) |
-| R3 | no room for the test-mode IF swing | high | VCB near -0.4 V on lower pair and quad, HV cascodes, bleed | dclin (headroom figures) | CI, all four corners | met at tt, ss_hot and ff_cold; at ss_cold the IF nodes rise to 0.235 V below vcc at +200 mV, the bleed PMOS runs short of room and dclin reads 1.113 % (pending, design note 71) |
+| R1 | RF common mode above the converter collectors forward-biases base-collector at 3.0 V | high | rfcm from a replica of xp + 0.25 V; collectors straight into the diodes; split RY | vce, dclin | CI, all four corners | met: vce_active 1.481 V worst, dclin 0.573 % worst (ss_hot); ss_cold read 1.113 % until the bleed of design note 75 |
+| R2 | levels from iref x rsil move 0.68x to 1.35x over corners | high | currents proportional to iref R_rppd / R_rsil, so rsil drops follow rppd only | bias (drops printed), dclin | CI, all four corners; `make crossings` | met at the corners; at the crossing of best-case passives with slow devices at -40 C the drops fall 15 % with rppd and dclin misses (2.17 % after the bleed of design note 75, 3.56 % before; static sweep), listed as crossings in signoff/pending (doc/crossings.md) |
+| R3 | no room for the test-mode IF swing | high | VCB near -0.4 V on lower pair and quad, HV cascodes, bleed | dclin (headroom figures) | CI, all four corners | met: the bleed's gate follows the supply and temperature (design notes 74, 75), so at ss_cold the IF nodes stop 0.28 V below vcc at +200 mV (0.235 V before) and dclin reads 0.444 % there (1.113 % before) |
 | R4 | wake-up slews mirror gates of several pF from 100 uA | high | gate line driven from a 0.5 mA diode branch | wake | CI, all four corners | met |
-| R5 | per-instance area mismatch of the tanh^-1 cell bends the transfer | high | four instances each; six-bit trim found by the tester's search | dc_linearity_mismatch (10 samples) | CI, tt, 10 samples | met with the code found at 27 C (0.735 %; untrimmed up to 2.95 %) |
+| R5 | per-instance area mismatch of the tanh^-1 cell bends the transfer | high | four instances each; six-bit trim found by the tester's search | dc_linearity_mismatch (10 samples) | CI, tt, 10 samples | met with the code found at 27 C (0.565 %; untrimmed up to 4.64 %) |
 | R6 | limiter loads tie collectors to vcc in power-down | high | limiter tops and input bias collapse to vss | vce_powerdown | CI, all corners, -40 and 85 C, 3.6 V | met |
 | R7 | VCE spike on the en edges | medium | ordered shutdown and wake (see V7) | vce_active | CI, same runs | met |
 | R8 | undegenerated preamp saturates at +-200 mV | high | comparator inputs summed through matched rppd branches (see V1) | function | CI, all four corners | met |
@@ -27,7 +27,7 @@ The following table covers the findings made before and during the first design 
 | R11 | tail capacitance and diode self-heating shift RF gain against DC gain | medium | mid-tail at AC ground; equal current density | switching_factor (tmgain) | CI, all four corners | met |
 | R12 | gain closes only just after extraction | medium | DC gain aimed near 5 | conversion_gain, extracted core | CI, all four corners | met with the core extracted |
 | R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 5 | recorded there |
-| S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | 85 C met (0.726 %, on a slow transient ramp, design note 70); -40 C unmet (1.295 %, one sample of 10, compression within 30 mV of each end), pending |
+| S1 | a code found at 27 C over-corrects at -40 C | high | R_t is rsil and the DAC runs from a direct copy of iref; the code is found at 27 C and 3.3 V and held | dc_linearity_held_cold, dc_linearity_held_hot (10 samples) | CI, tt, 10 samples | met: -40 C 0.610 %, 85 C 0.677 %, each on a slow transient ramp (design notes 70, 75) |
 | S2 | RF pins held at the active common mode in power-down put 1.7 V across the diodes | high | vls follows rfcm down to 0 (PMOS and NMOS switch); magnitudes taken | vce_powerdown | CI, all corners, -40 and 85 C | met |
 | S3 | with the drops at their tolerance the lower-pair tail leaves saturation at ss_cold | high | levels recomputed as built | dclin (tail_min_v, emid_min_v), gain | CI, ss_cold | met at the corner; see R2 for the crossing |
 
