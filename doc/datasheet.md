@@ -71,7 +71,8 @@ above, below in; tm, pol, strobe, pass_pos, pass_neg, done out.
   its final value after the time in row wake_up (limit 100 ns). The model's common mode
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
-- The trim DAC settles 11 to 22 ns after en (trim bench, four corners).
+- The trim DAC settles 11 to 22 ns after en (trim bench, four corners and ten tt samples,
+  in the CI run named in section 7).
 
 ## 5. Trim procedure
 

@@ -23,7 +23,7 @@ The following table covers the findings made before and during the first design 
 | R7 | VCE spike on the en edges | medium | ordered shutdown and wake (see V7) | vce_active | CI, same runs | met |
 | R8 | undegenerated preamp saturates at +-200 mV | high | comparator inputs summed through matched rppd branches (see V1) | function | CI, all four corners | met |
 | R9 | a dead comparator passes every die | high | verdicts reset to outside; only a resolving latch clears them | fault strobe_shifter_stuck against function_tt | CI, faults check | caught |
-| R10 | the function bench drives the test-mode pins itself | medium | zm_seq co-simulated through d_cosim (Icarus) drives tm, pol and strobe and reads the verdicts; the tester gives clock, start, settle, levels and thresholds | function (six sequences: pass_pos, pass_neg, done, each strobe's verdicts) | CI, all four corners; `make crossings` | met: 0 errors at every corner and at the six crossings; the planted strobe_shifter_stuck fails function_tt |
+| R10 | the function bench drives the test-mode pins itself | medium | zm_seq co-simulated through d_cosim (Icarus) drives tm, pol and strobe and reads the verdicts; the tester gives clock, start, settle, levels and thresholds | function (six sequences: pass_pos, pass_neg, done, each strobe's verdicts) | CI, all four corners; `make crossings` | met: 0 errors at every corner (CI) and at the six crossings (`make crossings`, before the bleed of design note 75; not rerun since); the planted strobe_shifter_stuck fails function_tt |
 | R11 | tail capacitance and diode self-heating shift RF gain against DC gain | medium | mid-tail at AC ground; equal current density | switching_factor (tmgain) | CI, all four corners | met |
 | R12 | gain closes only just after extraction | medium | DC gain aimed near 5 | conversion_gain, extracted core | CI, all four corners | met with the core extracted |
 | R13 | CI needs about 90 runs | low | short benches; faults on short benches | CI wall time | README, section 5 | recorded there |
@@ -38,9 +38,9 @@ The following table covers the review of the first revision as built.
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
 | V1 | comparator offset 30-35 mV sigma at the IF pins, beside +-24 mV windows | high | IF and threshold pins summed through matched 31 kohm rppd branches ahead of a gain-15 preamp; no 1/6 divider | wcomp_offset, wcomp_offset_mismatch (project rows, 10 samples) | CI, all corners and tt 10 samples | met (figures in the README) |
-| V2 | a board load on rfcm overstresses the converter on wake | high | the diode tops wait for rfcm: a diode npn13G2 from vls to rfcm; vce and wake load rfcm with 3 pF plus a 5 pF driver input behind 100 ohm | vce_active, wake_up | CI, all corners | met; the converter reads 0.93-0.98 V on wake (vce, `signoff sim`, all corners at 3.6 V, -40 and 85 C, before the comparator's rework) |
+| V2 | a board load on rfcm overstresses the converter on wake | high | the diode tops wait for rfcm: a diode npn13G2 from vls to rfcm; vce and wake load rfcm with 3 pF plus a 5 pF driver input behind 100 ohm | vce_active, wake_up | CI, all corners | met (vce_active 1.481 V worst over all devices in CI); the converter read 0.93-0.98 V on wake in an earlier `signoff sim` of vce (all corners at 3.6 V, -40 and 85 C, before the comparator's rework), not read out again since |
 | V3 | tm high with en low draws 62 uA in power-down | high | zm_ctl gates tm with en, so every control acts only through enh | pd_current (ipd prints the worst of three control states) | CI, all corners at 85 C, 3.6 V | met |
-| V4 | the trim reaches only 2.6-3 sigma of the cell offset | medium | a sixth bit: +-31.5 mV in 1 mV steps | trim_reach (project row), dclin's trim_code | CI, all corners | met: at least 43.9 mV (ff_cold) against 27 mV; codes of 10 samples spread with 2.35 sigma |
+| V4 | the trim reaches only 2.6-3 sigma of the cell offset | medium | a sixth bit: +-31.5 mV in 1 mV steps | trim_reach (project row), dclin's trim_code | CI, all corners | met: at least 43.9 mV (ff_cold) against 27 mV; the codes found in the 10 tt samples span 24-37 (sigma 4.1 codes) |
 | V5 | with vdd12 absent the level shifters may read 1 and wake the mixer | high | a PMOS keeper on the en shifter's x node, so en reads 0 without vdd12 | pd_current, state "vdd12 absent, then raised late" | CI | met; before the fix 10.6-12.2 mA (ipd, 85 C, 3.6 V) |
 | V6 | the noise bench used 50 ohm a side | low | 25 ohm a side; the bench names what the static-LO estimate leaves out | nf_dsb (stretch) | CI | printed, unmet (27.0 dB at tt); design note 38 |
 | V7 | limiter stage 1 at 2.58 V and lower pair at 1.68 V on wake | high | headers open about 3 ns after the sinks; off steering bases hang from top1; cascode gate ramps | vce_active | CI, all corners, -40 and 85 C, 3.6 V | met |
