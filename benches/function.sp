@@ -6,19 +6,19 @@
 *  wake   IF common mode, averaged over each LO period, stays within 10 mV of its
 *         60-160 ns mean from 100 ns after en rises
 *  test mode: zm_seq (rtl/zm_seq.sv, co-simulated in Icarus through d_cosim) drives tm,
-*  pol and strobe; the tester gives clock, reset, start, settle, RF DC levels and
-*  thresholds (function_stim.inc). Six sequences at +200, -200 and +100 mV at the RF
-*  pins, each first against the test procedure's window, from the specification's
-*  8 dB of conversion gain, then against a window whose near edge lies 20 % beyond
-*  the typical output; each sequence strobes at pol = 0 and at pol = 1.
+*  pol and strobe; the tester gives clock, reset, start, hold (low), settle, RF DC
+*  levels and thresholds (function_stim.inc). Six sequences at +200, -200 and
+*  +100 mV at the RF pins, each first against the test procedure's window, from the
+*  specification's 8 dB of conversion gain, then against a window whose near edge
+*  lies 20 % beyond the typical output; each sequence strobes at pol = 0 and at pol = 1.
 *  R1-R12 both verdicts read 1 (outside) 1 ns before each strobe rises
 *  C1-C12 the verdicts 2 ns before that strobe falls, where zm_seq samples them: the
 *         procedure's window passes (above = below = 0), the 20 %-off one fails
 *         (above or below is 1); a strobe missing from the waveform fails both
 *  D1-D6  done reads 1 at the end of each sequence (1 ns before the tester's next
 *         start, or at the end of the run)
-*  P1-P6, N1-N6 pass_pos and pass_neg there: 1 after the procedure's window, 0 after
-*         the 20 %-off one
+*  P0.1-P0.6, P1.1-P1.6 pass_pol0 and pass_pol1 there: 1 after the procedure's window,
+*         0 after the 20 %-off one
 *  done rises once a sequence: each missing or extra rise is one error
 * The wait before each strobe (settle) is the tester's, from make seq-settle; see
 * function_stim.py. Strobes and done are found on the waveform. en rises at 10 ns
@@ -55,16 +55,16 @@ Rth4  thlr  thln 50
 
 * zm_seq in Icarus: the tester's logic and the verdicts in at half of vdd12, in the
 * order of the wrapper's ports (benches/zm_seq_cosim.sv, built by make cosim)
-Atst  [clk rst_n start set7 set6 set5 set4 set3 set2 set1 set0]
-+     [dclk drst dstart ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] logic_in
+Atst  [clk rst_n start hold hold_pol set7 set6 set5 set4 set3 set2 set1 set0]
++     [dclk drst dstart dhold dhpol ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] logic_in
 Avrd  [above below] [dabove dbelow] logic_in
-Aseq  [dclk drst dstart ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dabove dbelow]
-+     [dtm dpol dstrobe dpass_pos dpass_neg ddone] seq_cosim
+Aseq  [dclk drst dstart dhold dhpol ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dabove dbelow]
++     [dtm dpol dstrobe dpass_pol0 dpass_pol1 ddone] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/zm_seq.vvp"] delay=10p
 .model logic_in adc_bridge in_low={vdd12/2} in_high={vdd12/2} rise_delay=10p fall_delay=10p
 
 * sequencer outputs at vdd12 through 0.2 ns edges; tm, pol and strobe from 50 ohm drivers
-Adrv  [dtm dpol dstrobe dpass_pos dpass_neg ddone] [tmd pold strobed pass_pos pass_neg done]
+Adrv  [dtm dpol dstrobe dpass_pol0 dpass_pol1 ddone] [tmd pold strobed pass_pol0 pass_pol1 done]
 +     logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd12} t_rise=0.2n t_fall=0.2n
 Rtm   tmd     tm     50
@@ -78,7 +78,7 @@ set num_threads=1
 set xtrtol=7
 * no step limit: the truncation error keeps the steps near 35 ps under the tone, and
 * the post script bounds what interpolating that data can add to the gain
-save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12) v(start) v(strobe) v(done) v(pass_pos) v(pass_neg)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12) v(start) v(strobe) v(done) v(pass_pol0) v(pass_pol1)
 tran 1n $&t_stop 0 uic
 
 * mixing data for the post script
@@ -137,7 +137,7 @@ if tend ge t_stop - 1e-12
     let k = k + 1
   end
 
-  * D, P and N at the end of each sequence: 1 ns before the tester's next start
+  * D, P0 and P1 at the end of each sequence: 1 ns before the tester's next start
   let j = 0
   while j lt 6
     if j lt 5
@@ -148,10 +148,10 @@ if tend ge t_stop - 1e-12
       let tread = tend - 1e-9
     end
     meas tran dn find v(done) at=$&tread
-    meas tran pp find v(pass_pos) at=$&tread
-    meas tran pn find v(pass_neg) at=$&tread
+    meas tran p0 find v(pass_pol0) at=$&tread
+    meas tran p1 find v(pass_pol1) at=$&tread
     let expect = 1 - (j - 2*floor(j/2))
-    let tm_errors = tm_errors + (dn lt half) + ((pp gt half) ne expect) + ((pn gt half) ne expect)
+    let tm_errors = tm_errors + (dn lt half) + ((p0 gt half) ne expect) + ((p1 gt half) ne expect)
     let j = j + 1
   end
   echo "tm_errors = $&tm_errors"

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # function_stim.py  writes function_stim.inc, the function bench's tester schedule
 # ---------------------------------------------------------------------------
-"""Types out the tester's sources of the function bench: clock, reset, start, settle,
-RF DC levels and thresholds; zm_seq, co-simulated, drives tm, pol and strobe.
+"""Types out the tester's sources of the function bench: clock, reset, start, hold
+(low throughout), settle, RF DC levels and thresholds; zm_seq, co-simulated, drives tm,
+pol and strobe.
 
 Usage: python3 benches/function_stim.py [--settle N] > benches/function_stim.inc
        python3 benches/function_stim.py --settle N --waits
@@ -19,7 +20,7 @@ whose near edge lies 20 % beyond the typical part's output, which both must fail
 A sequence: the tester sets the RF DC level and both thresholds, then raises start;
 at the next clock edge zm_seq raises tm (pol = 0), strobes settle + 1 cycles later,
 samples the verdicts one cycle after that and sets pol = 1, strobes and samples
-likewise, and raises done with pass_pos and pass_neg as tm falls. The tester sets
+likewise, and raises done with pass_pol0 and pass_pol1 as tm falls. The tester sets
 the next level 2 ns after done and raises start 3 ns later: one sequence takes
 2 settle + 5 cycles of 20 ns.
 
@@ -160,6 +161,8 @@ def main():
           f"{CLOCK * 1e9:.3f}n)")
     print(f"Vrst  rst_n 0 pwl(0 0 {T_RESET * 1e9:.3f}n 0 {(T_RESET + EDGE) * 1e9:.3f}n {{vdd12}})")
     print(f"Vsta  start 0 pwl({pwl(start)})")
+    print("Vhold hold  0 pwl(0 0 1n 0)")
+    print("Vhpol hold_pol 0 pwl(0 0 1n 0)")
     for k in range(7, -1, -1):
         level = "{vdd12}" if (settle >> k) & 1 else "0"
         print(f"Vset{k} set{k}  0 pwl(0 0 1n {level})")

@@ -12,14 +12,16 @@ module zm_seq_cosim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       hold,
+    input  logic       hold_pol,
     input  logic [7:0] settle,
     input  logic       above,
     input  logic       below,
     output logic       tm,
     output logic       pol,
     output logic       strobe,
-    output logic       pass_pos,
-    output logic       pass_neg,
+    output logic       pass_pol0,
+    output logic       pass_pol1,
     output logic       done
 );
 

@@ -18,10 +18,10 @@ set_timing_derate -late 1.05
 
 # drive and load: a buffer drives each input; each output sees one 1.2 V to 3.3 V
 # level shifter's input (its HV pull-down gate, ~15 fF) or a pad buffer, plus wire
-set tester_in  [get_ports {start settle[*] rst_n}]
+set tester_in  [get_ports {start hold hold_pol settle[*] rst_n}]
 set verdicts   [get_ports {above below}]
-set all_out    [get_ports {tm pol strobe pass_pos pass_neg done}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk start settle[*] rst_n above below}]
+set all_out    [get_ports {tm pol strobe pass_pol0 pass_pol1 done}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk start hold hold_pol settle[*] rst_n above below}]
 set_load 0.02 $all_out
 
 # Port delays count from the registers' mean clock arrival: '-clock clk' before the
@@ -29,7 +29,7 @@ set_load 0.02 $all_out
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# Tester pins (start, settle, rst_n; tm, pol, pass_*, done): the tester launches and
+# Tester pins (start, hold, hold_pol, settle, rst_n; tm, pol, pass_*, done): the tester launches and
 # reads at its clock edge with up to 20 % of the period for its skew, pads and wire;
 # -min 0: an input may change right at the edge, an output must hold to it.
 set io_pct 0.2
