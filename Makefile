@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle flow model-sweep clean
+.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle trim-seq flow model-sweep clean
 
 all: test
 
@@ -70,6 +70,19 @@ seq-settle: layout cosim
 	  $(SIGNOFF) sim benches/settle.toml function_settle4 --corner $$c --samples 0 \
 	    > build/settle/$$c.log 2>&1 || echo "failed at $$c" >> build/settle/failed.txt; \
 	  grep -h "wait" build/settle/$$c.log | tail -n 12; done
+
+# the trim search with zm_seq holding test mode (co-simulated), outside CI: the DC search
+# as the reference, then the same search through zm_seq at tt (benches/trim_seq.toml);
+# the nominal part, or TRIM_SEQ_SAMPLES mismatch samples; logs in build/trim-seq
+TRIM_SEQ_SAMPLES ?= 0
+TRIM_SEQ_RUN = build/trim-seq/tt-samples$(TRIM_SEQ_SAMPLES)
+trim-seq: layout cosim
+	mkdir -p build/trim-seq
+	@start=$$(date +%s); $(SIGNOFF) sim benches/trim_seq.toml trim_seq --corner tt -j 2 \
+	  --samples $(TRIM_SEQ_SAMPLES) --out $(TRIM_SEQ_RUN) > $(TRIM_SEQ_RUN).log 2>&1; \
+	  rc=$$?; echo "wall time $$(( $$(date +%s) - start )) s, exit $$rc" >> $(TRIM_SEQ_RUN).log; \
+	  grep -h -E "trial|nearer|^v0_|_code|agree" $(TRIM_SEQ_RUN)/spec/trim_seq/*/run.log; \
+	  grep -v "^Note" $(TRIM_SEQ_RUN).log; exit $$rc
 
 # range crossings, outside CI: each block's shortest bench at each crossing corner of
 # benches/crossings.toml; every log is kept, failures too
