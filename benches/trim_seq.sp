@@ -1,17 +1,17 @@
 * trim_seq.sp  the tester's trim search with zm_seq holding test mode
 *
-* First the reference: the DC search of trim_search.inc, with the tester's own tm and
-* pol sources as the DC benches have them (dc_tester.inc). Then the same successive
+* First the reference: the DC search of trim_search.inc, with the tester's own en, tm
+* and pol sources as the DC benches have them (ctl_test.inc). Then the same successive
 * approximation from power-up in one transient, with zm_seq (rtl/zm_seq.sv in Icarus
 * through d_cosim, build/sim/zm_seq.vvp from make cosim) driving tm, pol and strobe:
 * the tester raises hold with hold_pol = 1 and keeps the trim code, the RF source and
 * its voltmeter. Each trial sets the code, forces 0, +200 and -200 mV (source EMF, as
 * the DC search) for t_level each and reads ifp - ifn as the mean of the time points in
 * the level's last t_read; the run pauses at each step (stop, alter, resume), and the
-* tester's sources reach the pins through 1 ns edges (1 kohm, 1 pF). At the code found, the
-* zero-RF output at hold_pol 0 and at hold_pol 1.
-* Prints trim_code (the reference), trim_code_seq, codes_agree (1 or 0), v0_pol0_mv,
-* v0_pol1_mv and seq_trials; each trial's bow as an echo line of each search.
+* tester's altered sources reach the pins through 1 ns edges (1 kohm, 1 pF). At the
+* code found, the zero-RF output at hold_pol 1 and at hold_pol 0.
+* Prints trim_code (the reference), trim_code_seq, codes_agree (1 or 0), seq_trials,
+* v0_pol0_mv and v0_pol1_mv; each trial's bow and the last choice's margin as echo lines.
 * Icarus runs once in an ngspice process, so zm_seq enters the circuit only after the
 * DC search's resets (with_seq = 1), and nothing resets after it.
 .param with_seq = 0

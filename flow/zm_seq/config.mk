@@ -20,9 +20,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# floorplan: 19 flip-flops and ~100 gates, 1790 um2 of cells; the core is as small
+# floorplan: 20 flip-flops and ~100 gates, 1943 um2 of cells; the core is as small
 # as the platform's grid allows (its TopMetal straps need 53.6 um each way, its ring
-# 17.6 um a side; rows start on the 3.78 um grid): 113 sites by 15 rows, 58 % full
+# 17.6 um a side; rows start on the 3.78 um grid): 113 sites by 15 rows, 63 % full
 export DIE_AREA  = 0 0 89.76 94.50
 export CORE_AREA = 17.76 18.90 72.00 75.60
 export PLACE_DENSITY = 0.70

@@ -27,7 +27,8 @@ violation stops it with exit 1 and no figure.
 - 5 % derate: `set_timing_derate -early 0.95` and `-late 1.05` (cells and nets).
 - Port delays count from the registers' mean clock arrival (signoff's helper at_mean_arrival:
   `-clock clk` before the tree, a reference pin after it).
-- Tester pins (start, settle[7:0], rst_n in; tm, pol, pass_pos, pass_neg, done out; strobe,
+- Tester pins (start, hold, hold_pol, settle[7:0], rst_n in; tm, pol, pass_pol0, pass_pol1,
+  done out; strobe,
   tm and pol also go to the level shifters): 20 % of the period (4 ns) for the tester's skew,
   pads and wire; -min 0 (an input may change right at the edge, an output must hold to it).
 - Verdicts above and below: -max 50 % (10 ns). strobe leaves the block about 1 ns after the
@@ -44,7 +45,7 @@ violation stops it with exit 1 and no figure.
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog (enum, always_ff) |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast: 1.08 V 125 C, 1.32 V -40 C | the flow repairs one corner unless given both; setup binds at slow, hold at fast |
 | DIE_AREA, CORE_AREA | 89.76 x 94.50 um, core 54.24 x 56.70 um (113 sites, 15 rows) | the smallest core that the platform's TopMetal straps fit (53.6 um each way); its ring needs 17.6 um a side; rows start on the 3.78 um grid |
-| PLACE_DENSITY | 0.70 | the core is 58 % full before repair, 69 % after |
+| PLACE_DENSITY | 0.70 | the core is 63 % full before repair, 75 % after (58 % and 69 % before the hold mode) |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1-Metal5 | the platform's tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 on Metal2-Metal5 | shorter detailed routing with tracks on the grid |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock too |
@@ -54,23 +55,22 @@ violation stops it with exit 1 and no figure.
 
 ## Results
 
-Run: seq_flow, `signoff sim signoff/zanda_mixer.toml seq_flow --corner tt --samples 0`
-(no_corners: the flow's own corners are its Liberty's), on the RTL of commit 073cfd4.
+Run: `make flow` (flow/run.sh, the same script as the bench seq_flow), on the RTL with the
+hold mode (commit 76ee362; the RTL is unchanged since).
 
 | figure | value | row |
 |---|---|---|
-| route_violations | 0 (0 DRC after 3 router iterations, 0 antenna) | seq_routed, max 0: met |
-| setup_slack_ns | 8.395 (slow; fast 9.229) | seq_setup, min 0: met |
-| hold_slack_ns | 0.099 (fast; slow 0.301) | seq_hold, min 0: met |
+| route_violations | 0 (the detailed router's passes: 53, 24, 14, 0 DRC; 0 antenna) | seq_routed, max 0: met |
+| setup_slack_ns | 7.710 (slow; fast 8.937) | seq_setup, min 0: met |
+| hold_slack_ns | 0.102 (fast; slow 0.303) | seq_hold, min 0: met |
 
-- Worst setup path: below -> pass_pos at slow, with 10 ns of the period given to the
-  comparator outside. Worst hold path: settle[4] -> count[4] at fast, an input with -min 0;
-  the flow inserted 8 hold buffers after the tree.
-- The flow's own last slack (both corners in one session, nominal RC): 8.402 ns setup,
-  0.097 ns hold, within 10 ps of the figures above.
-- Cells: 19 sg13g2_dfrbpq_1 (the state machine one-hot), 2136 um2 after repair.
-- KLayout's minimal deck of the platform (`make drc` of the flow, not in the bench) reports
-  only the whole-die density rules on this 90 um block (15 items, each the die outline:
-  metal, active and poly density); they belong to the chip with its fill.
-- Wall time on two cores of a shared machine: 59-69 s for the flow, 61-76 s for the whole
-  bench (four runs, the same figures each time).
+- Worst setup path: below -> pass_pol1 at slow, with 10 ns of the period given to the
+  comparator outside. Worst hold path: settle[3] -> count[3] at fast, an input with -min 0;
+  the flow inserted 11 hold buffers after the tree.
+- Cells: 20 sg13g2_dfrbpq_1 (the state machine one-hot, now five states), 1943 um2 after
+  synthesis, 2302 um2 (75 % of the core) after repair.
+- KLayout's minimal deck of the platform (`make drc` of the flow, not in the bench) reported
+  only the whole-die density rules on this 90 um block in the revision before the hold
+  mode (15 items, each the die outline: metal, active and poly density); they belong to
+  the chip with its fill. Not rerun for this revision.
+- Wall time on two cores of a shared machine: 57 s for the flow.
