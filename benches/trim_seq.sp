@@ -2,16 +2,17 @@
 *
 * First the reference: the DC search of trim_search.inc, with the tester's own en, tm
 * and pol sources as the DC benches have them (ctl_test.inc). Then the same successive
-* approximation from power-up in one transient, with zm_seq (rtl/zm_seq.sv in Icarus
-* through d_cosim, build/sim/zm_seq.vvp from make cosim) driving tm, pol and strobe:
-* the tester raises hold with hold_pol = 1 and keeps the trim code, the RF source and
-* its voltmeter. Each trial sets the code, forces 0, +200 and -200 mV (source EMF, as
-* the DC search) for t_level each and reads ifp - ifn as the mean of the time points in
-* the level's last t_read; the run pauses at each step (stop, alter, resume), and the
-* tester's altered sources reach the pins through 1 ns edges (1 kohm, 1 pF). At the
-* code found, the zero-RF output at hold_pol 1 and at hold_pol 0.
-* Prints trim_code (the reference), trim_code_seq, codes_agree (1 or 0), seq_trials,
-* v0_pol0_mv and v0_pol1_mv; each trial's bow and the last choice's margin as echo lines.
+* search from power-up in one transient, with zm_seq (rtl/zm_seq.sv in Icarus through
+* d_cosim, build/sim/zm_seq.vvp from make cosim) driving tm, pol and strobe: the tester
+* raises hold and keeps hold_pol, the trim code, the RF source and its voltmeter. Each
+* reading sets the code, the polarity and the level (source EMF, as the DC search: 0 at
+* both polarities in the coarse phase, 0 and +-100 mV at pol 1 in the fine one) for
+* t_level and reads ifp - ifn as the mean of the time points in its last t_read; the run
+* pauses at each step (stop, alter, resume), and the tester's altered sources reach the
+* pins through 1 ns edges (1 kohm, 1 pF). At the code found, the zero-RF output at
+* hold_pol 1 and at hold_pol 0.
+* Prints trim_code (the reference), trim_code_seq, codes_agree (1 or 0), seq_readings,
+* v0_pol0_mv and v0_pol1_mv; each reading's d or bow as echo lines.
 * Icarus runs once in an ngspice process, so zm_seq enters the circuit only after the
 * DC search's resets (with_seq = 1), and nothing resets after it.
 .param with_seq = 0
@@ -82,15 +83,10 @@ set num_threads=1
 * the reference, at 27 C and 3.3 V
 .include $ROOT/benches/trim_search.inc
 set code_dc = $code
-set margin_dc = none
-if ($hi_known eq 1) and ($code gt 0)
-  let margin = (abs($bow_hi) - abs($bow_lo))*1e6
-  set margin_dc = "$&margin"
-end
 
 * the same search through zm_seq, at 27 C and 3.3 V, in one transient that pauses at the
-* end of each level (the first trial from 100 ns): the tester reads it and sets the next.
-* 200 ns a level: after a step the IF output settles with a time constant near 11 ns
+* end of each reading (the first from 100 ns): the tester reads it and sets the next.
+* 200 ns a reading: after a step the IF output settles with a time constant near 11 ns
 * (17-39 uV left at 100 ns, under 0.5 uV at 150 ns; tt, a 300 ns trial run).
 * Vectors made before the transient stay in the DC plots, so they are made after it.
 alterparam with_seq = 1
@@ -100,29 +96,26 @@ option temp = 27
 set xtrtol=7
 save v(ifp) v(ifn)
 stop when time = 100n
-tran 1n 4.8u 0 uic
+tran 1n 8u 0 uic
 let t_next = 100e-9
 let t_level = 200e-9
 let t_read = 10e-9
+let readings = 0
 
-* phase 0: successive approximation; 1: the next code's trial; 2: readout; 3: done
+* the readings of a trial, each (code, hold_pol, level); phase 0 coarse, 1 fine, 2 readout
 set code = 0
 set bit = 32
-set bow_lo = 0
-set bow_hi = 0
-set hi_known = 0
-set margin_seq = none
+set probe = 0
+set step = 0
+set steps = 0
+set bow_prev = 0
+set bow_last = 0
 let phase = 0
-let trials = 0
 while phase lt 3
   if phase eq 0
     let trial = $code + $bit
   else
-    if phase eq 1
-      let trial = $code + 1
-    else
-      let trial = $code
-    end
+    let trial = $probe
   end
   set trial_text = "$&trial"
   let k = 5
@@ -133,99 +126,97 @@ while phase lt 3
     alter vt$k_text dc = $vb_text
     let k = k - 1
   end
-  if phase eq 2
-    * zero RF at hold_pol 1, then 0
-    alter vx dc = 0
-    let m = 0
-    while m lt 2
-      if m eq 1
-        alter vhpol dc = 0
-      end
-      let t_next = t_next + t_level
-      delete all
-      stop when time = $&t_next
-      resume
-      let in_read = time ge (t_next - t_read)
-      let vm = mean((v(ifp) - v(ifn))*in_read)/mean(in_read)
-      if m eq 0
-        let v0_pol1_mv = vm*1e3
-      else
-        let v0_pol0_mv = vm*1e3
-      end
-      let m = m + 1
+  * phase 0 and 2: zero RF at hold_pol 1 then 0; phase 1: 0, +100, -100 mV at hold_pol 1
+  let m = 0
+  let m_end = 2 + (phase eq 1)
+  while m lt m_end
+    let lv = (phase eq 1)*(0.1*(m eq 1) - 0.1*(m eq 2))
+    let hp = 1.2*((phase eq 1) or (m eq 0))
+    set lv_text = "$&lv"
+    set hp_text = "$&hp"
+    alter vx dc = $lv_text
+    alter vhpol dc = $hp_text
+    let t_next = t_next + t_level
+    delete all
+    stop when time = $&t_next
+    resume
+    let in_read = time ge (t_next - t_read)
+    let vm = mean((v(ifp) - v(ifn))*in_read)/mean(in_read)
+    let readings = readings + 1
+    if m eq 0
+      let r0 = vm
     end
-    let phase = 3
+    if m eq 1
+      let r1 = vm
+    end
+    if m eq 2
+      let r2 = vm
+    end
+    let m = m + 1
+  end
+
+  if phase eq 0
+    let d = r0 - r1
+    echo "seq coarse $trial_text d $&d"
+    if d gt 0
+      set code = $trial_text
+    end
+    let half = floor($bit/2)
+    set bit = "$&half"
+    if $bit eq 0
+      set probe = $code
+      let phase = 1
+    end
   else
-    * 0, +200 mV, -200 mV
-    let m = 0
-    while m lt 3
-      let lv = 0.2*(m eq 1) - 0.2*(m eq 2)
-      set lv_text = "$&lv"
-      alter vx dc = $lv_text
-      let t_next = t_next + t_level
-      delete all
-      stop when time = $&t_next
-      resume
-      let in_read = time ge (t_next - t_read)
-      let vm = mean((v(ifp) - v(ifn))*in_read)/mean(in_read)
-      if m eq 0
-        let v_zero = vm
+    if phase eq 1
+      let bow = r1 + r2 - 2*r0
+      echo "seq fine $probe bow $&bow"
+      let dir = 1 - 2*(bow gt 0)
+      set dir_text = "$&dir"
+      if $step eq 0
+        set step = $dir_text
       end
-      if m eq 1
-        let v_pos = vm
-      end
-      if m eq 2
-        let v_neg = vm
-      end
-      let m = m + 1
-    end
-    let bow = v_pos + v_neg - 2*v_zero
-    let trials = trials + 1
-    echo "seq trial $trial_text bow $&bow"
-    if phase eq 0
-      if bow lt 0
-        set code = $trial_text
-        set bow_lo = "$&bow"
-        set hi_known = 0
-      else
-        if $bit eq 1
-          set bow_hi = "$&bow"
-          set hi_known = 1
+      let next = $probe + $step
+      let stop_here = ($steps gt 0) and ($dir_text ne $step)
+      let stop_here = stop_here or (next lt 0) or (next gt 63) or ($steps ge 6)
+      if stop_here
+        set bow_last = "$&bow"
+        * the same choice as trim_search.inc
+        set code = $probe
+        if $steps gt 0
+          let back = $probe - $step
+          let lower = back
+          let bow_lower = $bow_prev
+          let bow_upper = $bow_last
+          if $step lt 0
+            let lower = $probe
+            let bow_lower = $bow_last
+            let bow_upper = $bow_prev
+          end
+          let pick = lower + (abs(bow_upper) lt abs(bow_lower) - 10e-6)
+          set code = "$&pick"
         end
-      end
-      let half = floor($bit/2)
-      set bit = "$&half"
-      if $bit eq 0
-        let next = $code + 1
+        set probe = $code
         let phase = 2
-        if ($hi_known eq 0) and (next le 63)
-          let phase = 1
-        end
+      else
+        set bow_prev = "$&bow"
+        let steps = $steps + 1
+        set steps = "$&steps"
+        set probe = "$&next"
       end
     else
-      set bow_hi = "$&bow"
-      set hi_known = 1
-      let phase = 2
-    end
-    * the nearer of the code found and the next one, as trim_search.inc
-    if (phase eq 2) and ($hi_known eq 1) and ($code gt 0)
-      let margin = (abs($bow_hi) - abs($bow_lo))*1e6
-      set margin_seq = "$&margin"
-      if abs($bow_hi) lt abs($bow_lo)
-        let nearer = $code + 1
-        set code = "$&nearer"
-      end
+      let v0_pol1_mv = r0*1e3
+      let v0_pol0_mv = r1*1e3
+      let phase = 3
     end
   end
 end
 echo "seq search and readout ended at $&t_next s"
-* the last choice, |bow| of the next code less |bow| of the code found, uV (none: no choice)
-echo "nearer of two: margin $margin_dc uV (DC), $margin_seq uV (through zm_seq)"
 
 echo "trim_code_seq = $code"
 let agree = ($code eq $code_dc)
 echo "codes_agree = $&agree"
-echo "seq_trials = $&trials"
+echo "seq_readings = $&readings"
 echo "v0_pol0_mv = $&v0_pol0_mv"
 echo "v0_pol1_mv = $&v0_pol1_mv"
 .endc

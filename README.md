@@ -250,6 +250,13 @@ another, 18-21 minutes after a spec stage of about 20. A looser tolerance for th
 bench's tone run stopped at ss_hot and was not kept (design note 73). On a 2-core machine
 expect about three times the wall time.
 
+The specification also asks that two of the kit's layout rules be measured in a script of
+the project's own: the substrate-tie distance of an N+ area outside a well (LU.b) and the
+spacing beside a wide line on Metal1 to TopMetal2. That script is not built. Both are rules
+of the kit's KLayout DRC deck (LU.b; M1.e, M1.f, Mn.e, Mn.f and TM2.bR), which signoff's
+drc check runs on every drawn cell (signoff/core.toml), and the project writes no check
+that signoff makes: a second copy of rules of that deck would be one.
+
 ## 6. Files
 
 The project's folders are given in the following table.
