@@ -81,7 +81,7 @@ trim-seq: layout cosim
 	@start=$$(date +%s); $(SIGNOFF) sim benches/trim_seq.toml trim_seq --corner tt -j 2 \
 	  --samples $(TRIM_SEQ_SAMPLES) --out $(TRIM_SEQ_RUN) > $(TRIM_SEQ_RUN).log 2>&1; \
 	  rc=$$?; echo "wall time $$(( $$(date +%s) - start )) s, exit $$rc" >> $(TRIM_SEQ_RUN).log; \
-	  grep -h -E "trial|nearer|^v0_|_code|agree" $(TRIM_SEQ_RUN)/spec/trim_seq/*/run.log; \
+	  grep -h -E "coarse|fine|^v0_|_code|agree|readings" $(TRIM_SEQ_RUN)/spec/trim_seq/*/run.log; \
 	  grep -v "^Note" $(TRIM_SEQ_RUN).log; exit $$rc
 
 # range crossings, outside CI: each block's shortest bench at each crossing corner of

@@ -439,3 +439,34 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     codes found now span 24-37 against 28-37 and the untrimmed transfer reads up to
     4.64 % against 2.95 %, which a common bleed can't do, so the added devices changed
     what each sample draws. The cost is the vce margin: 19 mV at ss, -40 C, 3.6 V.
+
+## 10. The production floor
+
+76. **The trim search's trials overstressed the IF followers (vce at the search's codes;
+    review F1).** A follower's collector hangs one VBE below vcc, so its VCE is about
+    vcc less the IF node and carries the node's whole downward swing. At a code far from
+    the part's own, a trial's +-200 mV adds the trim's offset (33 mV a code at the IF
+    pins) to full scale: 1.779 V at code 63 and 1.600 V at code 16 (tt, 3.3 V, 27 C), up
+    to 2.00 V at code 63 (ss, 3.6 V, 85 C; DC tester, schematic with the core
+    extracted); vcc - ifp reached 2.80 V (ss, 3.6 V, -40 C). Attempts at the circuit,
+    each in DC sweeps over codes 0/16/31/48/63 at +-200 mV, both polarities, 3.6 V:
+    (a) a stacked follower, Q13's base fed from vcc through 5 kohm and pulled towards the
+    output by two diode-connected npn13G2 and 6.6 kohm, so that Q13 and Q11 share vcc -
+    ifp below the usual range: 1.444 V worst at 85 C (ss), but no operating point at
+    -40 C (gmin and source stepping failed at tt, ss_cold and ff_cold); (b) the same with
+    self-heating off in the diodes and in Q13: no operating point at -40 C; (c) HV NMOS
+    diodes in the chain: converged at ff_cold but not at ss_cold, -40 C, and at 85 C the
+    chain never conducted (VCE 1.851 V); (d) a standing current through the chain
+    (rhigh to vss): no operating point at -40 C; (e) Q13's base through the 5 kohm alone,
+    no chain: no operating point at ss_cold, -40 C either, so a follower from vcc with a
+    resistive base is what the cold analyses cannot solve. Fix, in the search's order and
+    levels: a coarse successive approximation at zero RF on d = V(pol 1) - V(pol 0) (the
+    lower pair's own offset, which the post-quad offsets cancel out of), then the bow at
+    +-100 mV from the coarse code to its sign change (benches/trim_search.inc). No trial
+    forces +-200 mV. The largest VCE over the search's trials is 1.14 and 1.24 V on the
+    nominal part (tt, 3.6 V, -40 and 85 C) and 1.15-1.26 V in 10 mismatch samples (tt,
+    3.6 V, 85 C); vce_trim holds them as rows. The codes found equal the old search's on
+    the nominal part and in three of the four samples whose old codes are recorded
+    (sample 2: 25 against 24), and dclin under mismatch reads 0.591 % worst of 10
+    (0.565 % before; tt). A part at a far
+    code at +-200 mV still overstresses the followers: the procedure never drives it.
