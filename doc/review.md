@@ -49,3 +49,14 @@ The following table covers the review of the first revision as built.
 | V10 | no noise figure at -40 C | low | none needed as built: the operating point now converges | nf_dsb (stretch) | CI, noise at all four corners | a figure at every corner, 25.8 (ff_cold) to 27.9 dB (ss_hot), printed |
 | V11 | the trim DAC is dead | high | the reference diode's drain is the port itrim | trim_bits, trim_reach, trim_monotonic (project rows); fault trim_reference_open | CI | met; the planted dead trim fails trim_reach |
 | V12 | windows of +-10 % around the typical gain reject good parts | high | windows from the specification's 8 dB with guard bands (README, section 4) | function | CI, all four corners | met |
+
+## 3. Whole mixer with the model, sequencer and drawn core (F1-F6)
+
+The following table covers the review of the second revision as built, and the range
+crossing that it left open.
+
+| ID | failing case | severity | fix | shown by | last run | result |
+|---|---|---|---|---|---|---|
+| F1 | the trim search's trials at far codes at +-200 mV put 1.6-1.8 V across an IF follower (tt, 3.3 V), 2.0 V at 3.6 V, 85 C | high | the search in two phases: the lower pair's offset at zero RF at both polarities, then the bow at +-100 mV beside the coarse code; no trial at +-200 mV (design note 76, with five circuit attempts that did not converge at -40 C) | vce_trim_search, vce_screen and their mismatch rows (benches/vce_trim.sp) | F1_RUN | F1_RESULT |
+| F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
+| F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
