@@ -1,16 +1,22 @@
 * function.sp  whole mixer from power-down: wake, mixing, test mode run by zm_seq
 *
-* Checks counted in errors (44, and one more for each strobe beyond 12 or done beyond 6):
+* Checks counted in errors (46, and one more for each strobe beyond 12 or done beyond 6):
 *  gain   conversion gain over 60-160 ns (one IF period), less the most that the
 *         coarse tone data can add (meas.py --points-per-period), is at least 8 dB
 *  wake   IF common mode, averaged over each LO period, stays within 10 mV of its
 *         60-160 ns mean from 100 ns after en rises
 *  test mode: zm_seq (rtl/zm_seq.sv, co-simulated in Icarus through d_cosim) drives tm,
-*  pol and strobe; the tester gives clock, reset, start, hold (low), settle, RF DC
-*  levels and thresholds (function_stim.inc). Six sequences at +200, -200 and
-*  +100 mV at the RF pins, each first against the test procedure's window, from the
-*  specification's 8 dB of conversion gain, then against a window whose near edge
-*  lies 20 % beyond the typical output; each sequence strobes at pol = 0 and at pol = 1.
+*  pol and strobe; the tester gives clock, reset, start, hold and hold_pol, settle, RF
+*  DC levels and thresholds (function_stim.inc). The test procedure: with zero RF the
+*  tester holds zm_seq in hold mode at hold_pol 1, then 0, and reads ifp - ifn with its
+*  voltmeter's sample-and-hold (screen_tester.inc: v0_pol1, v0_pol0); then six
+*  sequences at +200, -200 and +100 mV at the RF pins, each first against the test
+*  procedure's window, from the specification's 8 dB of conversion gain, then against
+*  a window whose near edge lies 20 % beyond the typical output's change from zero RF;
+*  at each polarity the window lies around that polarity's reading, s v0_pol (the
+*  tester sets the thresholds for pol 1 as pol changes); each sequence strobes at
+*  pol = 0 and at pol = 1.
+*  H1, H2 tm reads 1, and pol reads 1 (H1) or 0 (H2), in the middle of each reading
 *  R1-R12 both verdicts read 1 (outside) 1 ns before each strobe rises
 *  C1-C12 the verdicts 2 ns before that strobe falls, where zm_seq samples them: the
 *         procedure's window passes (above = below = 0), the 20 %-off one fails
@@ -20,11 +26,13 @@
 *  P0.1-P0.6, P1.1-P1.6 pass_pol0 and pass_pol1 there: 1 after the procedure's window,
 *         0 after the 20 %-off one
 *  done rises once a sequence: each missing or extra rise is one error
+* Also printed: v0_pol1_mv and v0_pol0_mv, the tester's readings.
 * The wait before each strobe (settle) is the tester's, from make seq-settle; see
 * function_stim.py. Strobes and done are found on the waveform. en rises at 10 ns
 * through a 0.2 ns edge; the LO and the -30 dBm tone fade out over 160-165 ns.
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/function_stim.inc
+.include $ROOT/benches/screen_tester.inc
 
 * controls not in the schedule; trim at the mid code
 Ven   en     0 pwl(0 0 10n 0 10.2n {vdd12})
@@ -45,13 +53,6 @@ Brfp  mrp   rfcm V = 5m*sin(2*pi*2.45e9*time)*max(0, min(1, (165e-9 - time)/5e-9
 Rsp   srp   rfp 50
 Brfn  mrn   rfcm V = -5m*sin(2*pi*2.45e9*time)*max(0, min(1, (165e-9 - time)/5e-9))
 Rsn   srn   rfn 50
-
-* thresholds from the tester through 50 ohm, common mode near the IF outputs
-Vth   thc   0 pwl(0 0 1n {vdd-1.7})
-Rth1  thhs  thhp 50
-Rth2  thhr  thhn 50
-Rth3  thls  thlp 50
-Rth4  thlr  thln 50
 
 * zm_seq in Icarus: the tester's logic and the verdicts in at half of vdd12, in the
 * order of the wrapper's ports (benches/zm_seq_cosim.sv, built by make cosim)
@@ -78,7 +79,7 @@ set num_threads=1
 set xtrtol=7
 * no step limit: the truncation error keeps the steps near 35 ps under the tone, and
 * the post script bounds what interpolating that data can add to the gain
-save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12) v(start) v(strobe) v(done) v(pass_pol0) v(pass_pol1)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12) v(start) v(strobe) v(done) v(pass_pol0) v(pass_pol1) v(tm) v(pol) v(h1) v(h0)
 tran 1n $&t_stop 0 uic
 
 * mixing data for the post script
@@ -95,6 +96,17 @@ let tend = time[n-1]
 if tend ge t_stop - 1e-12
   let half = v(vdd12)[n-1]/2
   let tm_errors = 0
+
+  * H1 and H2: the readings in hold mode, at pol 1 then pol 0
+  meas tran tm1 find v(tm) at=$&t_read1
+  meas tran pl1 find v(pol) at=$&t_read1
+  meas tran tm0 find v(tm) at=$&t_read0
+  meas tran pl0 find v(pol) at=$&t_read0
+  let tm_errors = tm_errors + ((tm1 lt half) or (pl1 lt half)) + ((tm0 lt half) or (pl0 gt half))
+  let v0_pol1_mv = v(h1)[n-1]*1e3
+  let v0_pol0_mv = v(h0)[n-1]*1e3
+  echo "v0_pol1_mv = $&v0_pol1_mv"
+  echo "v0_pol0_mv = $&v0_pol0_mv"
 
   * strobe pulses and done rises on the waveform
   let hs = v(strobe) gt half
