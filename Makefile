@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle trim-seq flow model-sweep clean
+.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle trim-seq screen-mismatch flow model-sweep clean
 
 all: test
 
@@ -84,10 +84,23 @@ trim-seq: layout cosim
 	  grep -h -E "trial|nearer|^v0_|_code|agree" $(TRIM_SEQ_RUN)/spec/trim_seq/*/run.log; \
 	  grep -v "^Note" $(TRIM_SEQ_RUN).log; exit $$rc
 
+# the production screen on trimmed mismatch samples, outside CI: the screen bench at tt
+# (row screen_mismatch) and at the crossing of best-case passives with slow devices,
+# 85 C, 3.0 V (benches/crossings.toml); each sample's code, readings, gains and margins
+SCREEN_CORNERS ?= tt rbcs_ss_hot
+SCREEN_SAMPLES ?= 10
+screen-mismatch: layout cosim
+	mkdir -p build/screen
+	@for c in $(SCREEN_CORNERS); do start=$$(date +%s); \
+	  $(SIGNOFF) sim benches/crossings.toml screen --corner $$c --samples $(SCREEN_SAMPLES) -j 2 \
+	    --out build/screen/$$c > build/screen/$$c.log 2>&1; rc=$$?; \
+	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$rc" >> build/screen/$$c.log; \
+	  grep -v "^Note" build/screen/$$c.log; done
+
 # range crossings, outside CI: each block's shortest bench at each crossing corner of
 # benches/crossings.toml; every log is kept, failures too
 CROSSINGS ?= ss_cold_hv ff_hot_lv rwcs_ff_cold rwcs_ff_hot rbcs_ss_cold rbcs_ss_hot
-CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain dclin function
+CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain dclin function screen
 crossings: layout cosim
 	mkdir -p build/crossings
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
