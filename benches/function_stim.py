@@ -32,8 +32,11 @@ least G_LOW when delta >= DELTA_MIN_DB. For a level v at the pins the window on
 s (ifp - ifn) - s v0_pol is, for v > 0,
     [G_LOW (1 + LEVEL_ERR) v + GUARD,  G_HIGH (1 - LEVEL_ERR) v - GUARD]
 and its mirror for v < 0, GUARD = GUARD_CMP + GUARD_READ. Guards:
-    delta         -0.5 dB in G_LOW: switching factor -0.36 to -0.25 dB over the
-                  corners (row switching_factor)
+    delta         -0.6 dB in G_LOW: switching factor -0.36 to -0.25 dB over the
+                  corners (row switching_factor), -0.48 dB at the crossing of
+                  best-case passives with slow devices, 85 C, 3.0 V (tmgain,
+                  rbcs_ss_hot), and 0.1 dB for the tone run's own spread with the
+                  step control (design note 73)
     LEVEL_ERR     0.5 % of the level: the tester's source and the pin divider
                   (2 x 50 ohm into 2 x 2.6 kohm rppd: 0.981 at tt, written as
                   PIN_DIVIDER; it moves -0.5 % to +0.3 % with the rppd corner)
@@ -78,8 +81,8 @@ import argparse
 
 CG_MIN_DB = 8.0            # conversion gain, specification
 SWITCH_DB = 3.92           # 20 log(pi/2)
-DELTA_MIN_DB = -0.5        # switching factor: -0.36 dB worst over the corners
-G_LOW = 10 ** ((CG_MIN_DB + SWITCH_DB - DELTA_MIN_DB) / 20)    # 4.18
+DELTA_MIN_DB = -0.6        # switching factor: -0.48 dB worst measured (see above)
+G_LOW = 10 ** ((CG_MIN_DB + SWITCH_DB - DELTA_MIN_DB) / 20)    # 4.227
 G_HIGH = 5.8               # 9 % above the highest DC gain over corners and crossings
 LEVEL_ERR = 0.005          # RF level at the pins: source and pin divider
 GUARD_CMP = 0.010          # comparator offset at the IF pins, row wcomp_offset

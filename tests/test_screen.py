@@ -180,11 +180,11 @@ def test_main_prints_or_fails(tmp_path, capsys):
 # ---- the windows ------------------------------------------------------------------
 def test_window_known_answer():
     hi, lo = stim.window(0.1)
-    assert stim.G_LOW == pytest.approx(4.178, abs=1e-3)
-    assert lo == pytest.approx(4.1783 * 1.005 * 0.1 + 0.011, abs=1e-4)    # 0.4309
+    assert stim.G_LOW == pytest.approx(4.2267, abs=1e-3)
+    assert lo == pytest.approx(4.2267 * 1.005 * 0.1 + 0.011, abs=1e-4)    # 0.4348
     assert hi == pytest.approx(5.8 * 0.995 * 0.1 - 0.011, abs=1e-4)       # 0.5661
     hi2, lo2 = stim.window(0.2)
-    assert lo2 == pytest.approx(0.8508, abs=1e-4) and hi2 == pytest.approx(1.1432, abs=1e-4)
+    assert lo2 == pytest.approx(0.8606, abs=1e-4) and hi2 == pytest.approx(1.1432, abs=1e-4)
 
 
 def test_window_negative_level_mirrors():
@@ -206,7 +206,7 @@ def test_off_windows_miss_the_typical_part():
 
 def test_part_at_8_db_fails_and_typical_passes():
     # DC gain of a part at exactly 8 dB with the worst switching factor measured
-    g8 = 10 ** ((8 + 3.92 + 0.36) / 20)
+    g8 = 10 ** ((8 + 3.92 + 0.48) / 20)
     for v in (0.2, -0.2, 0.1):
         hi, lo = stim.window(v)
         assert hi > lo
