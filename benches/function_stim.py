@@ -39,7 +39,8 @@ and its mirror for v < 0, GUARD = GUARD_CMP + GUARD_READ. Guards:
                   step control (design note 73)
     LEVEL_ERR     0.5 % of the level: the tester's source and the pin divider
                   (2 x 50 ohm into 2 x 2.6 kohm rppd: 0.981 at tt, written as
-                  PIN_DIVIDER; it moves -0.5 % to +0.3 % with the rppd corner)
+                  PIN_DIVIDER; the screen bench read the level 0.2 % low at
+                  rbcs_ss_hot, best-case passives at 85 C)
     GUARD_CMP     10 mV at the IF pins: the comparator's offset (rows wcomp_offset,
                   wcomp_offset_mismatch)
     GUARD_READ    1 mV: the tester's zero-RF reading and threshold sources
