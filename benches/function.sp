@@ -10,7 +10,7 @@
 *  DC levels and thresholds (function_stim.inc). The test procedure: with zero RF the
 *  tester holds zm_seq in hold mode at hold_pol 1, then 0, and reads ifp - ifn with its
 *  voltmeter's sample-and-hold (screen_tester.inc: v0_pol1, v0_pol0); then six
-*  sequences at +200, -200 and +100 mV at the RF pins, each first against the test
+*  sequences at +150, -150 and +100 mV at the RF pins, each first against the test
 *  procedure's window, from the specification's 8 dB of conversion gain, then against
 *  a window whose near edge lies 20 % beyond the typical output's change from zero RF;
 *  at each polarity the window lies around that polarity's reading, s v0_pol (the

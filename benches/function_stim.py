@@ -47,8 +47,8 @@ and its mirror for v < 0, GUARD = GUARD_CMP + GUARD_READ. Guards:
 The tester forces the thresholds through 50 ohm into the comparator's summing chains
 (about 32 kohm to an IF pin each), which take 0.31 % off them at the pins at the
 decision point; it sets them TH_LOAD high (rppd's spread leaves under 0.5 mV).
-Compression (C3 about -0.2 per V^2) reads the 200 mV levels up to 0.9 % low and the
-trim's residual bow moves the +200 and -200 mV readings apart by the same amount in
+Compression (C3 about -0.2 per V^2) reads the 150 mV levels up to 0.5 % low and the
+trim's residual bow moves the +150 and -150 mV readings apart by a like amount in
 opposite directions; both only make the screen stricter at the lower edge, since every
 reading must pass.
 
@@ -117,12 +117,17 @@ RAMP = 1e-9                # analog level steps
 # lies beyond the output's change (below = 1 at a positive level, above = 1 at a
 # negative one), "low" short of it. The function deck expects its order: right, then
 # off, at each level.
+# The screen's levels are +-150 and +100 mV: at +-200 mV a trimmed part's IF follower
+# reached 1.4998 V of the 1.5 V that an npn13G2 may hold (vce_trim, tt, 3.6 V, 85 C,
+# 10 samples); +100 mV is where a good part has the least room.
+LEVELS = (0.15, -0.15, 0.1)
 BENCHES = {
     "function": dict(t_free=165e-9, hold_cycles=(5, 5), rf_node="mrp", rf_node_n="mrn",
-                     sequences=[(0.2, "right"), (0.2, "high"), (-0.2, "right"),
-                                (-0.2, "high"), (0.1, "right"), (0.1, "low")]),
+                     sequences=[(LEVELS[0], "right"), (LEVELS[0], "high"),
+                                (LEVELS[1], "right"), (LEVELS[1], "high"),
+                                (LEVELS[2], "right"), (LEVELS[2], "low")]),
     "screen": dict(t_free=0.0, hold_cycles=(6, 5), rf_node="mrp", rf_node_n="mrn",
-                   sequences=[(0.2, "right"), (-0.2, "right"), (0.1, "right")]),
+                   sequences=[(v, "right") for v in LEVELS]),
 }
 
 
@@ -289,7 +294,7 @@ def main():
             print(f"{t_flip:.6g} {strobes[1]:.6g}")
         return
     if o.windows:
-        for v in (0.2, -0.2, 0.1):
+        for v in LEVELS:
             hi, lo = window(v)
             print(f"{v:+.3f} V: [{lo:+.4f}, {hi:+.4f}] V + s v0_pol, DC gain "
                   f"{lo / v if v > 0 else hi / v:.3f} to {hi / v if v > 0 else lo / v:.3f}")

@@ -6,7 +6,7 @@
 *  2. from power-up (en at 10 ns, LO pins open, zero RF) the tester holds zm_seq in
 *     hold mode at hold_pol 1, then 0, and reads ifp - ifn at each (v0_pol1, v0_pol0;
 *     its voltmeter's sample-and-hold, screen_tester.inc);
-*  3. three sequences at +200, -200 and +100 mV at the RF pins, each with the
+*  3. three sequences at +150, -150 and +100 mV at the RF pins, each with the
 *     thresholds around s v0_pol at each polarity (function_stim.py): zm_seq
 *     (rtl/zm_seq.sv, co-simulated in Icarus through d_cosim, build/sim/zm_seq.vvp from
 *     make cosim) drives tm, pol and strobe, and the comparator decides.

@@ -178,43 +178,34 @@ The top subcircuit's pins are given in the following table.
 
 ## 4. Trim and test procedure
 
-The tester trims each part once, at 27 C and 3.3 V, in test mode (en = tm = 1, pol = 1,
-LO pins open). It forces 0, +200 mV and -200 mV differential on the RF pins around rfcm
-and reads the IF pins; the even-order bow V(+200) + V(-200) - 2 V(0) rises with the code.
-A successive approximation from trim5 down keeps each bit whose trial gives a negative
-bow; the nearer of the code found and the next one (smaller bow magnitude) is kept and
-held at every temperature and supply afterwards. Seven or eight short trials suffice;
-benches/trim_search.inc is this procedure.
+The tester trims each part once, at 27 C and 3.3 V, with zm_seq holding test mode (hold =
+1; tm = 1 at the polarity the tester sets on hold_pol, strobe low) while it forces DC on
+the RF pins around rfcm and reads ifp - ifn. A coarse successive approximation at zero RF
+keeps each bit whose trial leaves d = V(pol 1) - V(pol 0) positive (the lower pair's own
+offset; the post-quad offsets drop out of d); a fine walk then reads the even-order bow
+V(+100 mV) + V(-100 mV) - 2 V(0) at pol 1 on codes next to the coarse one and keeps, of
+the two beside its sign change, the one with the smaller bow. The code is held at every
+temperature and supply afterwards; benches/trim_search.inc is this procedure. No trial
+forces +-200 mV, because at a code far from the part's own such a level put up to 2.0 V
+across an IF follower (design note 76). At the code found the tester reads the zero-RF
+output at both polarities, v0_pol1 and v0_pol0.
 
-The gain screen then uses the comparator. A part passes when its test-mode DC gain G at
-the RF pins lies in [4.18, 5.8]. The lower edge is the DC gain of a part with exactly the
-specification's 8 dB of conversion gain, 10^((8 + 3.92 + 0.5)/20), with 0.5 dB of guard
-for the switching factor (measured -0.28 to -0.16 dB over the corners); the upper edge
-lies about 9 % above the highest DC gain seen over corners and crossings and rejects a
-part whose degeneration or loads are broken. Each edge is moved 10 mV inwards at the IF
-pins for the comparator's offset (row wcomp_offset). The sequence is given in the
-following table; the thresholds are differential pairs near the IF common mode, and the
-window applies to pol x (ifp - ifn).
-
-| step | pol | RF (pins) | upper threshold | lower threshold | read |
-|---|---|---|---|---|---|
-| 1 | 0 | +200 mV | 5.8 x 0.2 V - 10 mV | 4.18 x 0.2 V + 10 mV | above = below = 0 |
-| 2 | 0 | -200 mV | -(4.18 x 0.2 V + 10 mV) | -(5.8 x 0.2 V - 10 mV) | above = below = 0 |
-| 3 | 0 | +100 mV | 5.8 x 0.1 V - 10 mV | 4.18 x 0.1 V + 10 mV | above = below = 0 |
-| 4-6 | 1 | as 1-3 | as 1-3 | as 1-3 | above = below = 0 |
-
-The sequencer zm_seq (rtl/zm_seq.sv, on vdd12, 50 MHz clock) runs steps 1-6 two at a
-time: for each RF level the tester sets the thresholds and pulses start; zm_seq raises tm
-at pol = 0, waits settle + 1 cycles, strobes for one cycle and samples above and below at
-its end, flips pol to 1 and does the same, then raises done with pass_pos and pass_neg and
-lowers tm. strobe low resets both verdicts to 1, so a verdict that never resolves, and a
-dead comparator, fail the part. The tester's count is settle = 2 (60 ns a wait): the IF
-output settles within 5 mV in at most 23.8 ns (ss_cold, after tm rises with a new level;
-`make seq-settle`, schematic with the core extracted), so the wait holds 2.5 times that.
-The function bench runs this with zm_seq co-simulated in Icarus through d_cosim at every
-corner, and each level a second time against a window moved 20 % beyond the typical
-output, which both polarities must fail. The timing diagram is in the datasheet,
-section 6.
+The gain screen then uses the comparator. A part passes when its test-mode DC gain G, the
+change of s (ifp - ifn) from zero RF (s = +1 at pol = 1, -1 at pol = 0), lies in
+[4.227, 5.8] at +150, -150 and +100 mV at the pins. The lower edge is a part with exactly
+the specification's 8 dB of conversion gain, 10^((8 + 3.92 + 0.6)/20), with 0.6 dB of
+guard for the switching factor; the upper edge lies about 9 % above the highest DC gain
+over corners and crossings. Each window lies around the part's own reading s v0_pol, so
+the part's offset after the trim drops out, and is moved inwards by 0.5 % of the level,
+10 mV for the comparator's offset and 1 mV for the reading. The sequencer (rtl/zm_seq.sv,
+on vdd12, 50 MHz clock) runs each level at both polarities: the tester sets the level and
+the pol-0 thresholds and pulses start; zm_seq raises tm at pol = 0, waits settle + 1
+cycles, strobes for one cycle and samples above and below at its end, flips pol to 1 (the
+tester sets the pol-1 thresholds 2 ns later) and does the same, then raises done with
+pass_pol0 and pass_pol1, named by the polarity each was taken at. strobe low resets both
+verdicts to 1, so a verdict that never resolves, and a dead comparator, fail the part.
+The tester's count is settle = 2 (60 ns a wait). The windows, guards and timing diagram
+are in the datasheet, sections 5 and 6.
 
 ## 5. Use
 

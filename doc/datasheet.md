@@ -43,8 +43,20 @@ limits are the specification's; what is not met stands in signoff/pending.
 | thhp, thhn, thlp, thln | in | near the IF common mode | upper and lower window thresholds, differential |
 | above, below | out | 1.2 V logic | s (ifp - ifn) > thhp - thhn; s (ifp - ifn) < thlp - thln, with s = +1 at pol = 1 and -1 at pol = 0; both read 1 until a latch resolves |
 
-The sequencer's pins (rtl/zm_seq.sv, on vdd12): clk (50 MHz), rst_n, start, settle[7:0],
-above, below in; tm, pol, strobe, pass_pos, pass_neg, done out.
+The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
+
+| pin | direction | use |
+|---|---|---|
+| clk, rst_n | in | 50 MHz clock; asynchronous reset, active low |
+| start | in | a rising edge starts a screen sequence (counted only after start has read low at an edge after reset) |
+| hold | in | 1 = hold test mode: tm = 1, pol = hold_pol, strobe low, no verdicts; read at each clock edge, it overrides a running sequence, which ends with no verdicts |
+| hold_pol | in | the LO polarity while holding; 1 gives ifp - ifn = +G VRF |
+| settle[7:0] | in | the tester's wait before each strobe, in cycles less one |
+| above, below | in | the comparator's verdicts |
+| tm, pol, strobe | out | to the mixer's pins of the same names |
+| pass_pol0 | out | inside the window at pol = 0, valid with done |
+| pass_pol1 | out | inside the window at pol = 1 (the positive transfer), valid with done |
+| done | out | results valid; held until the next start or hold |
 
 ## 3. Operating conditions
 
@@ -76,34 +88,73 @@ above, below in; tm, pol, strobe, pass_pos, pass_neg, done out.
 
 ## 5. Trim procedure
 
-The tester trims each part once, at 27 C and 3.3 V, in test mode (en = tm = 1, pol = 1, LO
-pins open). It forces 0, +200 mV and -200 mV differential on the RF pins around rfcm and
-reads the IF pins; the even-order bow V(+200) + V(-200) - 2 V(0) rises with the code. A
-successive approximation from trim5 down keeps each bit whose trial gives a negative bow; the
-nearer of the code found and the next one (smaller bow magnitude) is kept, and held at every
-temperature and supply afterwards. Seven or eight short trials suffice
-(benches/trim_search.inc is this procedure). Range +-31.5 mV at the lower-pair bases
-(1 mV a code); one code moves the IF offset by k_trim_mv of the model bench (about -33 mV
-at tt).
+The tester trims each part once, at 27 C and 3.3 V, with zm_seq holding test mode: en = 1,
+the LO pins open, hold = 1, and hold_pol as each step needs; from the next clock edge
+zm_seq holds tm = 1 and pol = hold_pol with strobe low. The tester keeps the trim pins,
+the RF source around rfcm and a voltmeter on ifp - ifn, and reads each level 200 ns after
+setting it (the IF output settles with a time constant near 11 ns). The search runs in
+two phases, given in the following table.
+
+| phase | trials | RF (pins) | hold_pol | reading | keeps |
+|---|---|---|---|---|---|
+| coarse | code + bit, bit from 32 down to 1 | 0 | 1, then 0 | d = V(pol 1) - V(pol 0), the lower pair's own offset | the bit when d > 0 |
+| fine | one code at a time from the coarse code, up while the bow is negative, down while it is positive | 0, +100 mV, -100 mV | 1 | bow = V(+100) + V(-100) - 2 V(0), rising with the code | of the two codes beside the bow's sign change, the one with the smaller bow magnitude (the lower one unless the upper is better by more than 10 uV) |
+| readout | the code found | 0 | 1, then 0 | v0_pol1, v0_pol0 | the zero-RF output at each polarity, for the screen |
+
+The coarse phase needs no RF: the post-quad offsets are the same at both polarities and
+drop out of d. The fine phase keeps to +-100 mV and to codes next to the part's own, so no
+trial pulls an IF node down beyond what the IF followers' 1.5 V allows; the old search's
++-200 mV trials at far codes put up to 2.0 V across a follower (design note 76). About
+twenty readings suffice. The code is held at every temperature and supply afterwards.
+benches/trim_search.inc is this procedure as DC analyses; `make trim-seq` runs it with
+zm_seq co-simulated in hold mode and finds the same code as the DC search on the nominal
+part (31) and in four mismatch samples (30, 25, 34, 28; tt, schematic with the core
+extracted). Range +-31.5 mV at the lower-pair bases (1 mV a code); one code moves the IF
+offset by k_trim_mv of the model bench (about -33 mV at tt).
 
 ## 6. Test-mode procedure and the sequencer's timing
 
-A part passes when its test-mode DC gain G at the RF pins lies in [4.18, 5.8]. The lower
-edge is the DC gain of a part with exactly the specification's 8 dB of conversion gain,
-10^((8 + 3.92 + 0.5)/20), with 0.5 dB of guard for the switching factor; the upper edge lies
-about 9 % above the highest DC gain over corners and crossings. Each edge is moved 10 mV
-inwards at the IF pins for the comparator's offset (row wcomp_offset). The window applies to
-s (ifp - ifn), so one window serves both polarities.
+A part passes when its test-mode DC gain G at the RF pins lies in [4.227, 5.8], G being the
+change of s (ifp - ifn) from zero RF, with s = +1 at pol = 1 and -1 at pol = 0. The lower
+edge is a part with exactly the specification's 8 dB of conversion gain,
+10^((8 + 3.92 + 0.6)/20); the upper edge lies about 9 % above the highest DC gain over
+corners and crossings. The guards move each edge inwards, as given in the following table.
 
-The tester sets the RF level (+200 mV, -200 mV, +100 mV at the pins) and the thresholds,
-then pulses start; the sequencer does the rest, counted in cycles of its 50 MHz clock:
+| guard | size | covers |
+|---|---|---|
+| switching factor | 0.6 dB in the lower edge | -0.36 to -0.25 dB over the corners (row switching_factor), -0.48 dB at the crossing of best-case passives with slow devices at 85 C, and the tone run's own spread |
+| RF level | 0.5 % of the level | the tester's source and the pin divider |
+| comparator | 10 mV at the IF pins | rows wcomp_offset and wcomp_offset_mismatch |
+| reading | 1 mV | the tester's zero-RF readings and threshold sources |
+
+Each window lies around the part's own zero-RF reading at its polarity (s v0_pol, taken at
+the end of the trim), so the part's test-mode offset after the trim, -28 to +42 mV at tt
+over ten samples with the two polarities up to 41 mV apart, drops out of the screen. The
+thresholds are set 0.31 % high, since the comparator's summing chains load the tester's
+50 ohm sources. The levels are given in the following table.
+
+| step | pol | RF (pins) | window on s (ifp - ifn), V | read |
+|---|---|---|---|---|
+| 0 | 1, then 0 (hold) | 0 | - | v0_pol1, v0_pol0 |
+| 1 | 0, then 1 | +150 mV | s v0_pol + [0.6482, 0.8546] | pass_pol0, pass_pol1 |
+| 2 | 0, then 1 | -150 mV | s v0_pol + [-0.8546, -0.6482] | pass_pol0, pass_pol1 |
+| 3 | 0, then 1 | +100 mV | s v0_pol + [0.4358, 0.5661] | pass_pol0, pass_pol1 |
+
+The full-scale level is 150 mV rather than the DC transfer's 200 mV: at 200 mV a trimmed
+part's IF follower reached 1.4998 V (vce_trim, tt, 3.6 V, 85 C, 10 samples), at the edge
+of the 1.5 V that an npn13G2 may hold.
+
+For each level the tester sets the RF level and the pol-0 thresholds, then pulses start;
+2 ns after the edge at which pol flips it sets the pol-1 thresholds. The sequencer does
+the rest, counted in cycles of its 50 MHz clock:
 
     clock edge   0        1 ... s+1      s+2 ... 2s+3     2s+4
     start     __/~~ (its rise is seen at edge 0)
     tm        ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
     pol       ___________________________/~~~~~~~~~~~~~~~~~~~\______   0, then 1
+    thresholds  pol-0 set ...................X pol-1 set (2 ns after edge s+2)
     strobe    __________________/~~~~~~~~\__________/~~~~~~~~\______   one cycle each
-    sampled                              ^ pass_pos          ^ pass_neg
+    sampled                              ^ pass_pol0         ^ pass_pol1
     done      ___________________________________________________/~~~   holds the results
 
 After tm rises (pol = 0), strobe rises settle + 1 cycles later and stays high one cycle;
@@ -111,14 +162,15 @@ the verdicts are sampled at that cycle's end (the latch resolves within a few ns
 has not resolved reads 1, a fail). pol then flips to 1, and the same follows. done rises
 with both results, tm falls, and the results hold until the next start. A polarity passes
 only when above = below = 0, so a dead comparator or a stuck strobe fails. From the edge
-that sees start's rise to the one that raises done, a sequence takes 2 settle + 4 cycles. start counts only on a
-rising edge, and only after it has read low at an edge after reset.
+that sees start's rise to the one that raises done, a sequence takes 2 settle + 4 cycles.
+start counts only on a rising edge, and only after it has read low at an edge after reset.
 
 settle is the tester's count (8 bits, 0 to 255); each wait before a strobe lasts settle + 1
-cycles of 20 ns. It must cover the IF output's settling within 5 mV (half the windows' 10 mV
-guard) after tm rises with a new RF level and after pol flips. The function bench run with
-settle = 4 (`make seq-settle`, benches/settle.toml, bench function_settle4, schematic with
-the core extracted) measured, slowest of its six sequences:
+cycles of 20 ns. It must cover the IF output's settling within 5 mV after tm rises with a
+new RF level and after pol flips. The function bench run with settle = 4 (`make
+seq-settle`, benches/settle.toml, bench function_settle4, schematic with the core
+extracted, with the earlier +-200 mV levels and before the zero-RF readings) measured,
+slowest of its six sequences:
 
 | corner | after tm rises | after pol flips |
 |---|---|---|
@@ -127,11 +179,13 @@ the core extracted) measured, slowest of its six sequences:
 | ss_cold, 3.0 V, -40 C | 23.8 ns | 8.9 ns |
 
 The count used is settle = 2: each wait is 60 ns, 2.5 times the slowest settling, and a
-sequence takes 8 cycles, 160 ns, from the edge that sees start to done (180 ns between
-starts on the function bench's tester). The function bench runs six sequences with it at
-every corner (+200, -200 and +100 mV at the pins, each against the procedure's window, which
-must pass at both polarities, and against a window moved 20 % beyond the typical output,
-which must fail at both), with zm_seq co-simulated in Icarus through d_cosim.
+sequence takes 8 cycles, 160 ns, from the edge that sees start to done. The smaller levels
+settle no slower. The function bench runs the whole procedure at every corner, the zero-RF
+readings in hold mode included, and each level a second time against a window moved 20 %
+beyond the typical part's change from zero RF, which must fail at both polarities, with
+zm_seq co-simulated in Icarus through d_cosim. The screen bench runs the trim and the
+screen on one part as the tester does; row screen_mismatch holds it under ten mismatch
+samples at tt, and a planted part below 8 dB (tail_sink_short) must fail it.
 
 ## 7. Figures
 

@@ -470,3 +470,35 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     (sample 2: 25 against 24), and dclin under mismatch reads 0.591 % worst of 10
     (0.565 % before; tt). A part at a far
     code at +-200 mV still overstresses the followers: the procedure never drives it.
+
+77. **A good part rejected at a range crossing (screen, rbcs_ss_hot, 10 trimmed samples;
+    review F6).** The windows left out the part's own test-mode offset after the trim,
+    -28 to +42 mV at zero RF at tt over ten samples, with the two polarities up to 41 mV
+    apart, so one window for both polarities could not serve either. Fix: the tester
+    reads the zero-RF output at each polarity in hold mode at the end of the trim and
+    sets each window around its own reading, the pol-1 thresholds 2 ns after the edge at
+    which pol flips. screen_mismatch: no reject in 10 samples at tt (worst margin 43.7
+    mV) nor at rbcs_ss_hot (10.6 mV), with the +-200 mV levels of that run.
+78. **Thresholds 0.3 % inside at the pins (screen, tt, first run).** The tester's 50 ohm
+    sources feed the comparator's summing chains (about 32 kohm to an IF pin each), which
+    took 3.4 mV off the upper threshold and 2.9 mV off the lower one at +200 mV and so
+    loosened the lower edge in every earlier revision. Fix: the thresholds are set 0.31 %
+    high (TH_LOAD in benches/function_stim.py).
+79. **The switching-factor guard nearly used up (tmgain, rbcs_ss_hot -0.478 dB, ff_hot_lv
+    -0.473 dB).** The 0.5 dB guard was sized on the four corners alone (-0.36 dB worst).
+    Fix: 0.6 dB of guard (lower edge 4.227), about 5 mV of a good part's margin at +100 mV.
+80. **Untrimmed IF offset 80 mV at 3 sigma (offset, tt, 20 samples; stretch row).** The
+    bench averaged 40-60 ns, 30-50 ns after en, while the differential output still
+    settled: three samples read -11.1, -32.3 and +30.0 mV there and +4.1, -2.2 and
+    +12.4 mV at 100-120 ns, the same within 0.1 mV at 180-200 and 280-300 ns (an
+    exploration run of the same bench to 300 ns, tt). The window was set before the
+    ordered wake lengthened the differential settling. Which node settles that slowly
+    has not been traced; the common mode is within 10 mV after 22.5 ns (wake). Fix, in
+    the bench: the window is 100-120 ns, and the bench prints its drift from the 20 ns
+    before.
+81. **At +-200 mV a trimmed part's IF follower reached 1.4998 V (vce_trim, tt, 3.6 V,
+    85 C, 10 samples; 1.486 V nominal at ss, 85 C).** The screen's full-scale level adds
+    the part's residual offset to the test-mode swing that already left 19 mV in
+    vce_active, whose bleed design (note 75) leaves no room at 3.6 V. Fix: the screen's
+    levels are +-150 and +100 mV; +100 mV stays, since it is where a good part has the
+    least room in its window.
