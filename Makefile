@@ -97,16 +97,21 @@ screen-mismatch: layout cosim
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$rc" >> build/screen/$$c.log; \
 	  grep -v "^Note" build/screen/$$c.log; done
 
-# range crossings, outside CI: each block's shortest bench at each crossing corner of
-# benches/crossings.toml; every log is kept, failures too
+# range crossings, outside CI: each block's bench at each crossing corner of
+# benches/crossings.toml, one crossing a job (make -j 6 crossings), each run in a folder of
+# its own under build/crossings; every log is kept, failures too
 CROSSINGS ?= ss_cold_hv ff_hot_lv rwcs_ff_cold rwcs_ff_hot rbcs_ss_cold rbcs_ss_hot
-CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain dclin function screen
-crossings: layout cosim
+CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain tmgain dclin vce_trim function screen
+crossings: $(addprefix crossing-,$(CROSSINGS))
+	@cat build/crossings/failed.txt 2>/dev/null || echo "no bench failed at the crossings"
+
+crossing-%: layout cosim
 	mkdir -p build/crossings
-	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 \
-	    > build/crossings/$$b.$$c.log 2>&1 || echo "failed: $$b at $$c" >> build/crossings/failed.txt; \
-	  tail -n 3 build/crossings/$$b.$$c.log; done; done
+	for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $* --samples 0 -j 1 \
+	    --out build/crossings/$*.$$b > build/crossings/$$b.$*.log 2>&1 \
+	    || echo "failed: $$b at $*" >> build/crossings/failed.txt; \
+	  tail -n 3 build/crossings/$$b.$*.log; done
 
 # test-mode sequencer through the stock OpenROAD flow (build/flow): violations, slack
 # and the routed block's picture
