@@ -159,6 +159,8 @@ no catch) and stands in signoff/pending as a listed miss (design note 72).
 | quad_collectors_swapped | layout | two quad collectors swapped in the layout script | lvs | core.toml |
 | ry_half_short | schematic of the drawn core | one half of RY a tenth as long | lvs | core.toml |
 | seq_strobe_early | logic | the settle count's end compared one high: strobe a cycle early | seq_bench | zanda_mixer.toml |
+| seq_hold_pol_fixed | logic | the hold mode keeps pol at 1 whatever hold_pol says | seq_bench | zanda_mixer.toml |
+| tail_sink_short | circuit | the lower pair's tail sink at 48 units for 64 (7.64 dB at tt) | screen_mismatch | zanda_mixer.toml |
 
 ## 3. Pins
 
@@ -227,7 +229,9 @@ everything that failed is on the list signoff/pending.
     make model-sweep  # the model's long records and the datasheet's plots, outside CI
     make seq-settle   # the IF settling behind the sequencer's count, outside CI
     make blocks       # the block benches of the limiter, level shifter and comparator (CORNER=tt)
-    make crossings    # each block's shortest bench at the range crossings, outside CI
+    make crossings    # each block's bench at the six range crossings, outside CI (make -j 6)
+    make trim-seq     # the trim search through the co-simulated zm_seq at tt, outside CI
+    make screen-mismatch  # the screen under 10 samples at tt and at rbcs_ss_hot, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
 machine, .ci/run on a clean clone with an empty HOME took 41 minutes (2483 s) of wall time
@@ -256,8 +260,10 @@ The project's folders are given in the following table.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block |
 | benches/ | plain ngspice decks of the rows, block benches, the trim search (trim_search.inc), meas.py (the measurements the decks hand over) |
-| benches/function_stim.py, benches/trim_stim.py | write function_stim.inc and trim_stim.inc, the schedules of the function and trim benches |
-| benches/blocks.toml, benches/crossings.toml, benches/settle.toml | configurations for `make blocks`, `make crossings` and `make seq-settle`, outside CI |
+| benches/function_stim.py, benches/trim_stim.py | write function_stim.inc, screen_stim.inc and trim_stim.inc, the schedules of the function, screen and trim benches |
+| benches/screen.sp, benches/screen_tester.inc, benches/screen_meas.py | one part through the tester's trim and screen, the tester's sample-and-hold, the screen's verdicts and margins |
+| benches/vce_trim.sp, benches/vce_track.inc | the largest npn13G2 VCE over every state of the trim search and the screen |
+| benches/blocks.toml, benches/crossings.toml, benches/settle.toml, benches/trim_seq.toml | configurations for `make blocks`, `make crossings`, `make seq-settle` and `make trim-seq`, outside CI |
 | benches/model.py, benches/model_*.sp, benches/model_tb.sv | the model bench: block runs, fits, the model in Icarus; benches/model_sweep.py for `make model-sweep` |
 | benches/seq_tb.sv, benches/seq_reset.sv, benches/icarus.sh, benches/zm_seq_cosim.sv | the sequencer's bench around the model, its reset test, the script that runs them in Icarus, its wrapper for d_cosim |
 | model/ | zanda_mixer.sv, the real-number model |
