@@ -3,7 +3,8 @@
 * Each level hangs from vcc by a drop that a current proportional to
 * iref R_rppd / R_rsil makes across rsil, so the drops stay flat over corners while
 * the currents move with rsil. The drops and two of the currents are read at 100 ns,
-* after the wake, in test mode at pol 1 with the RF pins at rfcm.
+* after the wake, in test mode at pol 1 with the RF pins at rfcm. The current into the
+* iref pin and its voltage show the reference switched on by en (ipd shows it off).
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/trim_mid.inc
 .include $ROOT/benches/idle_th.inc
@@ -21,7 +22,7 @@ Rsn   rfcm  rfn 50
 set num_threads=1
 save v(vcc) v(xdut.vls) v(xdut.ifnp) v(xdut.ifnn) v(xdut.xlo.top1) v(xdut.xlo.top2)
 + v(xdut.xcore.e5) v(xdut.xcore.e6) v(xdut.emid) v(xdut.xbias.hc) v(xdut.vcasq)
-+ v(xdut.xrfcm.hrep) v(xdut.xrfcm.nrep) v(xdut.xbias.s2) v(xdut.tail)
++ v(xdut.xrfcm.hrep) v(xdut.xrfcm.nrep) v(xdut.xbias.s2) v(xdut.tail) v(iref) i(Vref)
 tran 1n 100n 0 1n uic
 let tread = 99e-9
 meas tran vcc_v      find v(vcc) at=$&tread
@@ -39,6 +40,9 @@ meas tran hrep_v     find v(xdut.xrfcm.hrep) at=$&tread
 meas tran nrep_v     find v(xdut.xrfcm.nrep) at=$&tread
 meas tran s2_v       find v(xdut.xbias.s2) at=$&tread
 meas tran tail_v     find v(xdut.tail) at=$&tread
+meas tran iref_v     find v(iref) at=$&tread
+let irefu = -1e6*i(Vref)
+meas tran iref_ua    find irefu at=$&tread
 
 * drops from vcc and across each rsil, in volts
 let drop_ls_v = vcc_v - vls_v

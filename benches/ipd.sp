@@ -1,7 +1,8 @@
 * ipd.sp  power-down supply current in three control states
 *
-* en stays low throughout; the supply current of both supplies is averaged over the
-* last 0.8 us of each state, and the worst is the figure:
+* en stays low throughout; the current of both supplies and the current into iref (the
+* reference mirror's supply, benches/pins.inc) is averaged over the last 0.8 us of each
+* state, and the worst is the figure; the current into iref alone is printed as well:
 *   0-2 us    vdd12 absent, every logic pin at 0 (the 1.2 V domain gated off)
 *   2-3 us    vdd12 raised late, controls low
 *   3-4.5 us  tm, pol, strobe and every trim bit high with en low
@@ -28,12 +29,13 @@ Rln   lon   0 1meg
 
 .control
 set num_threads=1
-save i(Vcc) i(Vdd12)
+save i(Vcc) i(Vdd12) i(Vref)
 tran 1n 4.5u 0 50n uic
 
-let isup = -i(Vcc) - i(Vdd12)
+let isup = -i(Vcc) - i(Vdd12) - i(Vref)
+let iiref = -i(Vref)
 set wr_singlescale
 set wr_vecnames
-wrdata ipd.dat isup
+wrdata ipd.dat isup iiref
 .endc
 .end

@@ -4,6 +4,7 @@
 * Every output current but the bleed gate's is iref*R_rppd/R_rsil times a ratio, so a
 * drop across rsil carried by it is flat; the bleed gate (below) and the trim reference
 * take part or all of theirs from a direct copy of iref. Sinks are 10u/0.5u units of 62.5 uA at tt.
+* iref is opened in power-down.
 .subckt zm_bias iref enh tmh tail emid t1 t2 tbp tbn tcmp trep itrim vcasq vbp
 + vcc vss
 
@@ -13,15 +14,42 @@ XMIen enb  enh  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 XMIt  tmb  tmh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
 XMItn tmb  tmh  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 
+* reference input, opened while en is low: the pin draws leakage only and rises to its
+* source's compliance; nref, the gate of every iref copy, is held at vss.
+* transmission gate: its PMOS conducts once enr falls, before the loaded enh clears nref.
+* enr: a complement of its own with a low trip (4u NMOS); on enb, this load delayed
+* the ng line's shutdown (limiter stage 2 at 1.45 V)
+XMIr  enr  enh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
+XMIrn enr  enh  vss  vss  sg13_hv_nmos w=4u   l=0.45u
+XMrs  iref enh  nref vss  sg13_hv_nmos w=10u  l=0.45u
+XMrsp iref enr  nref vcc  sg13_hv_pmos w=10u  l=0.45u
+XMrz  nref enr  vss  vss  sg13_hv_nmos w=2u   l=0.45u
+Cw0   iref vss  10f
+Cw17  enr  vss  5f
+
+* start-up: from 100 uA alone nref (150 um2 of gates) came up ~6 ns late at ss_cold and
+* the diode-top header's 2 mA lifted rfcm through the clamp (wake 61 ns). s keeps its
+* power-down precharge until nref passes XMsn's VT, well below nref's level; until then
+* w is low and XMk1/XMk2 charge nref at about 1 mA. No static current.
+XMsp  s    enh  vcc  vcc  sg13_hv_pmos w=1u   l=2u
+XMsn  s    nref vss  vss  sg13_hv_nmos w=4u   l=0.5u
+XMwp  w    s    vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
+XMwn  w    s    vss  vss  sg13_hv_nmos w=1u   l=0.45u
+XMk1  k1   enr  vcc  vcc  sg13_hv_pmos w=10u  l=0.45u
+XMk2  nref w    k1   vcc  sg13_hv_pmos w=10u  l=0.45u
+Cw14  s    vss  3f
+Cw15  w    vss  3f
+Cw16  k1   vss  5f
+
 * V/R branch: 0.5 V across rppd sets the gate, 0.5 V across rsil copies it
 * wide devices keep VGS near threshold, so the VGS error stays small
-XM1   iref iref sref vss  sg13_hv_nmos w=40u  l=1u  ng=4
+XM1   nref nref sref vss  sg13_hv_nmos w=40u  l=1u  ng=4
 XR1   sref vss  vss       rppd w=1u l=18.9u
-XM2   d2   iref s2   vss  sg13_hv_nmos w=80u  l=1u  ng=8
-* iref keeps flowing in power-down, so M2's branch is opened here
+XM2   d2   nref s2   vss  sg13_hv_nmos w=80u  l=1u  ng=8
+* M2's branch opens too: npg is pulled to vcc in power-down
 XM2s  npg  enh  d2   vss  sg13_hv_nmos w=20u  l=0.45u ng=2
 XR2   s2   vss  vss       rsil w=0.5u l=192u
-Cw1   iref vss  20f
+Cw1   nref vss  20f
 Cw2   s2   vss  10f
 
 * PMOS mirror: 200 uA in, 0.5 mA to the NMOS gate line
@@ -74,7 +102,7 @@ XRvs   vbp  vbd  vss      rppd w=1u l=266u
 XMvbd  vbd  vbd  vbr vss  sg13_hv_nmos w=10u  l=0.5u
 XMvbw  vbr  enh  vss vss  sg13_hv_nmos w=4u   l=0.45u
 XMvbx  vbp  enh  vb1 vss  sg13_hv_nmos w=4u   l=0.45u
-XMvbi  vb1  iref svb vss  sg13_hv_nmos w=11.28u l=1u
+XMvbi  vb1  nref svb vss  sg13_hv_nmos w=11.28u l=1u
 XRvb   svb  vss  vss      rppd w=1u l=67u
 XMvb2  vbp  vbp  vcc vcc  sg13_hv_pmos w=40u  l=0.5u ng=4
 XMvbs  vbp  enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
@@ -109,7 +137,7 @@ Cw9   enc  vss  2f
 
 * trim reference: a direct copy of iref (40 uA), not rsil-referenced; 40 uA so that
 * the DAC's gate lines slew within about 15 ns of en
-XM3    it3  iref st3 vss  sg13_hv_nmos w=16u  l=1u  ng=4
+XM3    it3  nref st3 vss  sg13_hv_nmos w=16u  l=1u  ng=4
 XR3    st3  vss  vss      rppd w=1u l=47.25u
 XM3s   itrim enh it3 vss  sg13_hv_nmos w=8u   l=0.45u ng=2
 .ends zm_bias
