@@ -173,7 +173,7 @@ The top subcircuit's pins are given in the following table.
 | rfcm | the RF common mode (xp + 0.25 V), for a DC-coupled driver and the tester |
 | lop, lon | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
 | ifp, ifn | IF out into 2 kohm in parallel with 2 pF across the pair |
-| iref | 100 uA pushed in; it flows in power-down too |
+| iref | 100 uA pushed in from a source with compliance to at least 2.3 V; opened while en is low, so the pin then draws leakage only and rises to its source's compliance |
 | en, tm, pol, strobe, trim5..trim0 | 1.2 V logic: en = 0 power-down (every other control acts only with en high, and en reads 0 while vdd12 is absent), tm = 1 test mode, pol = static LO polarity, strobe rising decides, trim = offset code (1 mV a code at the lower-pair bases, set once by the tester) |
 | thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
 | above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |

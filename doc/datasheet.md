@@ -34,7 +34,7 @@ limits are the specification's; what is not met stands in signoff/pending.
 | rfcm | out | about 1.6 V at tt | RF common mode (xp + 0.25 V) for a DC-coupled driver and the tester |
 | lop, lon | in | 0.4 V differential peak from 2 x 50 ohm | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
 | ifp, ifn | out | common mode about 1.6 V at tt | IF out into 2 kohm in parallel with 2 pF across the pair |
-| iref | in | 100 uA pushed in | bias reference; it flows in power-down too |
+| iref | in | 100 uA pushed in, compliance to at least 2.3 V | bias reference; opened while en is low (leakage only, the pin rises to its source's compliance) |
 | en | in | 1.2 V logic | 0 = power-down; every other control acts only with en high; en reads 0 while vdd12 is absent |
 | tm | in | 1.2 V logic | 1 = test mode: LO held static at pol, comparator powered |
 | pol | in | 1.2 V logic | static LO polarity in test mode: pol = 1 gives ifp - ifn = +G VRF |
@@ -65,7 +65,7 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
 | vcc | 3.0 to 3.6 V |
 | vdd12 | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
-| iref | 100 uA |
+| iref | 100 uA, from a current source with compliance to at least 2.3 V (the benches use a PMOS mirror on its own supply at vcc) |
 | RF | 2.45 GHz, from 50 ohm a side; -30 dBm is 10 mV differential peak |
 | LO | 2.44 GHz, 0.4 V differential peak from 50 ohm a side, AC-coupled |
 | IF load | 2 kohm in parallel with 2 pF across ifp-ifn |
@@ -75,7 +75,7 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
 
 - Supplies in any order. Without vdd12, en's level shifter reads 0 (PMOS keeper), so the
   part stays powered down (row pd_current holds with vdd12 absent).
-- en = 0: every current source is off except iref, which keeps flowing; the IF outputs rest
+- en = 0: every current source is off and the iref pin is opened inside; the IF outputs rest
   near vcc, the diode tops follow rfcm down, every npn13G2 carries no more than 1.5 V
   collector-emitter (row vce_powerdown). The supply current is below 1 uA at 85 C and 3.6 V
   whatever tm, pol, strobe and trim do (row pd_current).
