@@ -10,20 +10,27 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DI
    offsets; the code step gives K_TRIM; the AC sweep's -3 dB point gives F_IF.
 2. benches/model_tran.sp: from power-down with the LO and the -30 dBm tone: the IF common
    mode gives T_WAKE, V_CM and V_CM_PD; one IF period the transistors' conversion gain.
-3. model/zanda_mixer.sv in Icarus (benches/model_tb.sv) with those parameters: the same
+3. benches/model_rf.sp: from power-down, two tones 10 MHz apart at RF_LEVEL_DBM each
+   (2.46 and 2.47 GHz): over one common period the IF phasors of the tones (20, 30 MHz)
+   and of the third-order products (10, 40 MHz) give C3, the mixing cubic, with the IF
+   pole's shape taken out (benches/twotone_meas.py); the worse product counts. The model
+   mixes with C3 and takes the DC transfer's cubic (step 1, quad held) as C3_DC in test
+   mode; the two are printed side by side.
+4. model/zanda_mixer.sv in Icarus (benches/model_tb.sv) with those parameters: the same
    tone (the RF pin amplitude of step 2) gives the model's conversion gain; two tones
    1 MHz apart at two levels 6 dB apart give IM3, whose 3:1 slope is checked before the
    intercept is quoted.
 
 Prints iip3_dbm (two tones, referred to the differential pin voltage in 50 ohm, from the
-higher level), cg_err_db (model less transistors) and the parameters. Writes
-model_params.json for `make model-sweep`. Exits 1 and prints no figure when a
-simulation fails or a figure cannot be measured.
+higher level), cg_err_db (model less transistors), the parameters and each ngspice
+run's CPU time. Writes model_params.json for `make model-sweep`. Exits 1 and prints no
+figure when a simulation fails or a figure cannot be measured.
 """
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -32,6 +39,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
+import twotone_meas as tm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_RF, F_LO, F_IF = 2.45e9, 2.44e9, 10e6
@@ -45,6 +53,10 @@ A_MAX = 0.1                 # V per tone: two tones stay within the fitted +-200
 SLOPE_TOL = 0.2             # IM3 against level, dB/dB about 3
 REC_TWO = (100e-9, 1100e-9) # two-tone record: after the wake, 1 us of whole periods
 DT = 1e-12                  # model step
+F_RF2 = (2.46e9, 2.47e9)    # the cubic's tones: IF 20 and 30 MHz
+F_IF2 = (20e6, 30e6, 10e6, 40e6)  # IF of the tones and of the lower and upper product
+RF_LEVEL_DBM = -7           # each tone's EMF into 50 ohm: IM3 rises 3:1 to here from -10 dBm
+CPU = {}                    # CPU seconds of each ngspice run
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
 
@@ -61,11 +73,20 @@ def env(name):
 
 
 # ---- transistors -------------------------------------------------------------
-def ngspice(deck, wd, outputs):
-    """Run a deck of benches/ against signoff's header and netlist; check its files."""
+def ngspice(deck, wd, outputs, params=None):
+    """Run a deck of benches/ against signoff's header and netlist; check its files.
+    params {name: value} replaces the deck's own .param line of exactly those names."""
     name = os.path.splitext(os.path.basename(deck))[0]
     with open(os.path.join(ROOT, deck), encoding="ascii") as f:
         body = f.read().split("\n", 1)[1]
+    if params:
+        lines = body.split("\n")
+        own = [k for k, s in enumerate(lines) if s.startswith(".param ") and
+               sorted(re.findall(r"(\w+)\s*=", s)) == sorted(params)]
+        if len(own) != 1:
+            raise BenchError(f"{deck}: no single .param line of {', '.join(params)} to set")
+        lines[own[0]] = ".param " + " ".join(f"{k} = {v:.9g}" for k, v in params.items())
+        body = "\n".join(lines)
     run = os.path.join(wd, name + ".sp")
     with open(run, "w", encoding="ascii") as f:
         f.write(f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
@@ -75,9 +96,12 @@ def ngspice(deck, wd, outputs):
         if os.path.exists(os.path.join(wd, o)):
             os.remove(os.path.join(wd, o))
     log = os.path.join(wd, name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", run], cwd=wd, stdout=f, stderr=subprocess.STDOUT,
                             env=dict(os.environ, ROOT=ROOT)).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(log, encoding="ascii", errors="replace") as f:
         text = f.read()
     bad = ERROR_LINE.search(text)
@@ -140,6 +164,26 @@ def tran_figures(wd):
     return cg, a_rf, {"T_WAKE": t_wake, "V_CM": v_cm, "V_CM_PD": v_pd}
 
 
+def rf_cubic(wd, f_if):
+    """The mixing cubic from two tones 10 MHz apart: (C3, figures of the run)."""
+    a = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (RF_LEVEL_DBM / 10))
+    ngspice("benches/model_rf.sp", wd, ["model_rf.dat"], {"a1": a, "a2": a})
+    path = os.path.join(wd, "model_rf.dat")
+    tab = meas.read_wrdata(path)
+    t = meas.time_axis(tab, path)
+    r1, r2 = tm.phasors(t, [meas.column(tab, "vrf", path)] * 2, F_RF2, T0, T1)
+    x = tm.phasors(t, [meas.column(tab, "vif", path)] * 4, F_IF2, T0, T1)
+    h = [tm.pole(f, f_if) for f in F_IF2]
+    c_lo, c_hi = tm.cubic_from_products(*x, abs(r1), abs(r2), h)
+    c = tm.worse(c_lo, c_hi)
+    fund = (abs(x[0]) + abs(x[1])) / 2
+    return tm.signed(c), {
+        "rf_tone_dbm": meas.dbm_50((abs(r1) + abs(r2)) / 2),
+        "rf_im3_dbc": 20 * math.log10(max(abs(x[2]), abs(x[3])) / fund),
+        "c3_rf_lower": tm.signed(c_lo), "c3_rf_upper": tm.signed(c_hi),
+        "c3_rf_deg": math.degrees(math.atan2(c.imag, c.real))}
+
+
 # ---- the model -----------------------------------------------------------------
 def compile_model(params, wd):
     vvp = os.path.join(wd, "model_tb.vvp")
@@ -200,6 +244,8 @@ def main():
         cg_tr, a_rf, wake = tran_figures(wd)
         params.update(wake)
         params["DT"] = DT
+        c3_dc = params["C3_DC"] = params["C3"]
+        params["C3"], rf = rf_cubic(wd, params["F_IF"])
         cg_model, iip3, iip3_lo, slope, p_hi = model_figures(params, a_rf, wd)
     except (BenchError, meas.MeasError) as e:
         # signoff keeps only stdout in the run's log: the reason goes there too, with no
@@ -209,15 +255,20 @@ def main():
         return 1
     with open(os.path.join(wd, "model_params.json"), "w") as f:
         json.dump(dict(params, corner=os.environ.get("SIGNOFF_CORNER"), cg_tr_db=cg_tr,
-                       a_rf=a_rf), f, indent=1)
+                       a_rf=a_rf, **rf), f, indent=1)
     figures = [("iip3_dbm", iip3), ("cg_err_db", cg_model - cg_tr),
                ("cg_model_db", cg_model), ("cg_tr_db", cg_tr),
                ("iip3_low_dbm", iip3_lo), ("im3_slope", slope), ("two_tone_dbm", p_hi),
-               ("g_dc", params["G"]), ("c3_per_v2", params["C3"]),
+               ("g_dc", params["G"]), ("c3_per_v2", params["C3"]), ("c3_dc_per_v2", c3_dc),
+               ("c3_rf_lower_per_v2", rf["c3_rf_lower"]),
+               ("c3_rf_upper_per_v2", rf["c3_rf_upper"]), ("c3_rf_deg", rf["c3_rf_deg"]),
+               ("rf_tone_dbm", rf["rf_tone_dbm"]), ("rf_im3_dbc", rf["rf_im3_dbc"]),
+               ("iip3_dc_cubic_dbm", tm.iip3_from_cubic(c3_dc)),
                ("v_lo_mv", 1e3 * params["V_LO"]), ("v_if_mv", 1e3 * params["V_IF"]),
                ("k_trim_mv", 1e3 * params["K_TRIM"]), ("f_if_mhz", 1e-6 * params["F_IF"]),
                ("t_wake_ns", 1e9 * params["T_WAKE"]), ("v_cm_v", params["V_CM"]),
                ("v_cm_pd_v", params["V_CM_PD"])]
+    figures += [(f"cpu_{name}_s", sec) for name, sec in CPU.items()]
     for n, x in figures:
         if not math.isfinite(x):
             print(f"model.py: non-finite {n}", file=sys.stderr)

@@ -11,7 +11,7 @@
 `timescale 1ps/1fs
 
 module model_tb;
-  parameter real G = 4.9, C3 = 0.0, V_LO = 0.0, V_IF = 0.0, K_TRIM = 0.0;
+  parameter real G = 4.9, C3 = 0.0, C3_DC = 0.0, V_LO = 0.0, V_IF = 0.0, K_TRIM = 0.0;
   parameter real F_IF = 100e6, V_CM = 1.6, V_CM_PD = 3.3, T_WAKE = 30e-9;
   parameter real V_RFCM = 1.0, DT = 1e-12;
 
@@ -28,8 +28,9 @@ module model_tb;
   integer every, k, fd;
   reg [8*256-1:0] out;
 
-  zanda_mixer #(.G(G), .C3(C3), .V_LO(V_LO), .V_IF(V_IF), .K_TRIM(K_TRIM), .F_IF(F_IF),
-                .V_CM(V_CM), .V_CM_PD(V_CM_PD), .T_WAKE(T_WAKE), .V_RFCM(V_RFCM), .DT(DT))
+  zanda_mixer #(.G(G), .C3(C3), .C3_DC(C3_DC), .V_LO(V_LO), .V_IF(V_IF), .K_TRIM(K_TRIM),
+                .F_IF(F_IF), .V_CM(V_CM), .V_CM_PD(V_CM_PD), .T_WAKE(T_WAKE), .V_RFCM(V_RFCM),
+                .DT(DT))
     dut (.vcc(vcc), .vdd12(vdd12), .vss(vss), .rfp(rfp), .rfn(rfn), .rfcm(rfcm),
          .lop(lop), .lon(lon), .ifp(ifp), .ifn(ifn), .iref(iref),
          .en(en), .tm(tm), .pol(pol), .strobe(strobe),

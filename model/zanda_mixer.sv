@@ -3,7 +3,8 @@
 // ---------------------------------------------------------------------------
 // The model's equations, with x = rfp - rfn the differential RF pin voltage:
 //
-//   ahead of the quad   v_q  = G (x + C3 x^3) + V_LO + K_TRIM (code - 32)
+//   ahead of the quad   v_q  = G (x + c x^3) + V_LO + K_TRIM (code - 32),
+//                              c = C3 when mixing, C3_DC in test mode (quad held)
 //   quad                s    = sign(lop - lon) when mixing, +1 (pol = 1) or -1 (pol = 0)
 //                              held static in test mode; 2/pi for the fundamental
 //                              falls out of the sign
@@ -17,15 +18,17 @@
 //                              both read 1 (outside) while strobe, tm or en is low
 //   power-down          en low: ifp = ifn = V_CM_PD, rfcm = 0 (unbiased), verdicts 1
 //
-// G, C3, V_LO, V_IF, K_TRIM, F_IF, V_CM, V_CM_PD and T_WAKE come from block simulations at
-// the corner in question (benches/model.py); the defaults below are placeholders of the right
-// order and are overridden there. iref sets the bias in the circuit; the model takes its
+// G, C3, C3_DC, V_LO, V_IF, K_TRIM, F_IF, V_CM, V_CM_PD and T_WAKE come from block simulations
+// at the corner in question (benches/model.py): C3 from a two-tone at 2.46/2.47 GHz, C3_DC
+// from the test-mode DC transfer. The defaults below are placeholders of the right order and
+// are overridden there. iref sets the bias in the circuit; the model takes its
 // figures at the nominal 100 uA and does not read it. The logic outputs read 0 without vdd12.
 `timescale 1ps/1fs
 
 module zanda_mixer #(
     parameter real G        = 4.9,      // test-mode DC gain at the RF pins, V/V
-    parameter real C3       = 0.0,      // cubic coefficient of the DC transfer, 1/V^2
+    parameter real C3       = 0.0,      // cubic coefficient when mixing, 1/V^2
+    parameter real C3_DC    = C3,       // cubic coefficient of the test-mode DC transfer, 1/V^2
     parameter real V_LO     = 0.0,      // offset ahead of the quad, at the IF, V
     parameter real V_IF     = 0.0,      // offset behind the quad, V
     parameter real K_TRIM   = 0.0,      // IF offset per trim code, ahead of the quad, V
@@ -72,7 +75,7 @@ module zanda_mixer #(
   // the analog path, one step of DT
   always #(DT * 1e12) begin
     x   = rfp - rfn;
-    v_q = G * (x + C3 * x * x * x) + V_LO + K_TRIM * ($itor(code) - 32.0);
+    v_q = G * (x + (tm ? C3_DC : C3) * x * x * x) + V_LO + K_TRIM * ($itor(code) - 32.0);
     s   = tm ? (pol ? 1.0 : -1.0) : ((lop - lon) >= 0.0 ? 1.0 : -1.0);
     if (active) begin
       cm  = cm + (V_CM - cm) * A_W;
