@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 CONFIG  := signoff/zanda_mixer.toml
 
-.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle flow model-sweep clean
+.PHONY: all sim test unit signoff pending blocks layout cosim crossings seq seq-settle flow model-sweep twotone clean
 
 all: test
 
@@ -101,6 +101,16 @@ model-sweep: layout
 	  echo "== model bench: exit $$?"; echo $$(( $$(date +%s) - start )) > $(SWEEP_DIR)/bench_seconds
 	$(PYTHON) benches/model_sweep.py $(MODEL_RUN) $(SWEEP_DIR)
 	$(PYTHON) doc/plot_model.py $(MODEL_RUN) $(SWEEP_DIR)
+
+# the transistor two-tone at typical, outside CI: tones 1 MHz apart at two levels 6 dB
+# apart, 1.1 us records, both at once (about an hour); doc/twotone.md from its run, a
+# failed run too. The log stays in build/twotone.log, the run in build/twotone.
+TWOTONE_RUN := build/twotone
+twotone: layout
+	mkdir -p $(TWOTONE_RUN)
+	-$(SIGNOFF) sim benches/twotone.toml twotone --corner tt --samples 0 \
+	  --out $(TWOTONE_RUN) 2>&1 | tee build/twotone.log
+	$(PYTHON) benches/twotone.py --doc $(TWOTONE_RUN)/spec/twotone/tt doc/twotone.md
 
 clean:
 	rm -rf build
