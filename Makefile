@@ -102,8 +102,8 @@ model-sweep: layout
 	$(PYTHON) benches/model_sweep.py $(MODEL_RUN) $(SWEEP_DIR)
 	$(PYTHON) doc/plot_model.py $(MODEL_RUN) $(SWEEP_DIR)
 
-# the transistor two-tone at typical, outside CI: tones 1 MHz apart at two levels 6 dB
-# apart, 1.1 us records, both at once (about an hour); doc/twotone.md from its run, a
+# the transistor two-tone at typical, outside CI: tones 1 MHz apart at three levels 6 dB
+# apart, 1.1 us records, two at once (about an hour); doc/twotone.md from its run, a
 # failed run too. The log stays in build/twotone.log, the run in build/twotone.
 TWOTONE_RUN := build/twotone
 twotone: layout

@@ -13,9 +13,10 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DI
 3. benches/model_rf.sp: from power-down, two tones 10 MHz apart at RF_LEVEL_DBM each
    (2.46 and 2.47 GHz): over one common period the IF phasors of the tones (20, 30 MHz)
    and of the third-order products (10, 40 MHz) give C3, the mixing cubic, with the IF
-   pole's shape taken out (benches/twotone_meas.py); the worse product counts. The model
-   mixes with C3 and takes the DC transfer's cubic (step 1, quad held) as C3_DC in test
-   mode; the two are printed side by side.
+   pole's shape taken out (benches/twotone_meas.py); the worse product counts. The
+   product lies 90-115 degrees from a real cubic's (mostly AM-PM), so C3 is its size with
+   the sign of the DC transfer's cubic. The model mixes with C3 and takes the DC
+   transfer's cubic (step 1, quad held) as C3_DC in test mode; the two print side by side.
 4. model/zanda_mixer.sv in Icarus (benches/model_tb.sv) with those parameters: the same
    tone (the RF pin amplitude of step 2) gives the model's conversion gain; two tones
    1 MHz apart at two levels 6 dB apart give IM3, whose 3:1 slope is checked before the
@@ -35,7 +36,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
@@ -56,6 +56,8 @@ DT = 1e-12                  # model step
 F_RF2 = (2.46e9, 2.47e9)    # the cubic's tones: IF 20 and 30 MHz
 F_IF2 = (20e6, 30e6, 10e6, 40e6)  # IF of the tones and of the lower and upper product
 RF_LEVEL_DBM = -7           # each tone's EMF into 50 ohm: IM3 rises 3:1 to here from -10 dBm
+RF_CUBIC_MAX_DBC = -30      # products above this are past the cubic: once more, lower,
+RF_AIM_DBC = -45            # aimed at this as if they fell 2 dB a dB
 CPU = {}                    # CPU seconds of each ngspice run
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
@@ -101,7 +103,8 @@ def ngspice(deck, wd, outputs, params=None):
         rc = subprocess.run(["ngspice", "-b", run], cwd=wd, stdout=f, stderr=subprocess.STDOUT,
                             env=dict(os.environ, ROOT=ROOT)).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU[name] = CPU.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (
+        after.ru_stime - before.ru_stime)
     with open(log, encoding="ascii", errors="replace") as f:
         text = f.read()
     bad = ERROR_LINE.search(text)
@@ -164,9 +167,25 @@ def tran_figures(wd):
     return cg, a_rf, {"T_WAKE": t_wake, "V_CM": v_cm, "V_CM_PD": v_pd}
 
 
-def rf_cubic(wd, f_if):
-    """The mixing cubic from two tones 10 MHz apart: (C3, figures of the run)."""
-    a = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (RF_LEVEL_DBM / 10))
+def rf_cubic(wd, f_if, c3_dc):
+    """The mixing cubic from two tones 10 MHz apart: (C3, figures of the run); its sign
+    is c3_dc's. Products above RF_CUBIC_MAX_DBC are past the cubic (a healthy mixer reads
+    -42 to -50 dBc): the run is made once more with the tones lowered to aim them at
+    RF_AIM_DBC, and that run's products count, whatever they read (rf_runs = 2)."""
+    c, rf = rf_products(wd, f_if, RF_LEVEL_DBM)
+    rf["rf_runs"] = 1
+    if rf["rf_im3_dbc"] > RF_CUBIC_MAX_DBC:
+        c, rf = rf_products(wd, f_if, RF_LEVEL_DBM - (rf["rf_im3_dbc"] - RF_AIM_DBC) / 2)
+        rf["rf_runs"] = 2
+    # the product lies mostly in quadrature (AM-PM), which a real cubic cannot carry: the
+    # model takes its size, with the sign of the DC transfer's cubic
+    return math.copysign(abs(c), c3_dc), rf
+
+
+def rf_products(wd, f_if, level):
+    """One run of benches/model_rf.sp with each tone's EMF at level (dBm): the worse
+    product's complex cubic and the run's figures."""
+    a = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (level / 10))
     ngspice("benches/model_rf.sp", wd, ["model_rf.dat"], {"a1": a, "a2": a})
     path = os.path.join(wd, "model_rf.dat")
     tab = meas.read_wrdata(path)
@@ -177,7 +196,7 @@ def rf_cubic(wd, f_if):
     c_lo, c_hi = tm.cubic_from_products(*x, abs(r1), abs(r2), h)
     c = tm.worse(c_lo, c_hi)
     fund = (abs(x[0]) + abs(x[1])) / 2
-    return tm.signed(c), {
+    return c, {
         "rf_tone_dbm": meas.dbm_50((abs(r1) + abs(r2)) / 2),
         "rf_im3_dbc": 20 * math.log10(max(abs(x[2]), abs(x[3])) / fund),
         "c3_rf_lower": tm.signed(c_lo), "c3_rf_upper": tm.signed(c_hi),
@@ -245,7 +264,7 @@ def main():
         params.update(wake)
         params["DT"] = DT
         c3_dc = params["C3_DC"] = params["C3"]
-        params["C3"], rf = rf_cubic(wd, params["F_IF"])
+        params["C3"], rf = rf_cubic(wd, params["F_IF"], c3_dc)
         cg_model, iip3, iip3_lo, slope, p_hi = model_figures(params, a_rf, wd)
     except (BenchError, meas.MeasError) as e:
         # signoff keeps only stdout in the run's log: the reason goes there too, with no
@@ -263,6 +282,7 @@ def main():
                ("c3_rf_lower_per_v2", rf["c3_rf_lower"]),
                ("c3_rf_upper_per_v2", rf["c3_rf_upper"]), ("c3_rf_deg", rf["c3_rf_deg"]),
                ("rf_tone_dbm", rf["rf_tone_dbm"]), ("rf_im3_dbc", rf["rf_im3_dbc"]),
+               ("rf_runs", rf["rf_runs"]),
                ("iip3_dc_cubic_dbm", tm.iip3_from_cubic(c3_dc)),
                ("v_lo_mv", 1e3 * params["V_LO"]), ("v_if_mv", 1e3 * params["V_IF"]),
                ("k_trim_mv", 1e3 * params["K_TRIM"]), ("f_if_mhz", 1e-6 * params["F_IF"]),

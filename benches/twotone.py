@@ -13,10 +13,11 @@ benches/twotone.sp runs once at each level of LEVELS_DBM, two at once: tones at 
 after the wake (REC, 1 us) each record gives the tones' pin amplitudes (their mean power
 in 50 ohm is the level quoted), the IF fundamentals at 10 and 11 MHz and the products at
 9 and 12 MHz. IIP3 = P + (fundamental - IM3)/2 in dB, with the mean fundamental and the
-worse product, as the iip3 row reads the model. The products must rise 3:1 between the
-two levels (SLOPE_TOL) before an intercept is quoted: a product that scales 1:1 is the
-run's floor, not IM3. Prints the figures, writes twotone.json; exits 1 when a
-simulation fails or the slope is not 3:1 (the figures that were measured still print).
+worse product, as the iip3 row reads the model. The products must rise 3:1 between each
+two neighbouring levels (SLOPE_TOL) before an intercept is quoted: a product that scales
+1:1 is the run's floor, not IM3; the lowest level, 6 dB under the next, shows whether one
+is near. iip3_dbm is the highest level's. Prints the figures, writes twotone.json; exits
+1 when a simulation fails or a slope is not 3:1 (the figures measured still print).
 """
 import argparse
 import datetime
@@ -36,9 +37,10 @@ ROOT = model.ROOT
 F1, F2, F_LO = 2.450e9, 2.451e9, 2.44e9
 IF1, IF2 = F1 - F_LO, F2 - F_LO                   # 10 and 11 MHz
 IM_LO, IM_HI = 2 * IF1 - IF2, 2 * IF2 - IF1       # 9 and 12 MHz
-LEVELS_DBM = (-12.0, -6.0)   # tone EMF into 50 ohm; the pin power is measured
+LEVELS_DBM = (-18.0, -12.0, -6.0)   # tone EMF into 50 ohm; the pin power is measured
 REC = (100e-9, 1100e-9)      # one common period (1 us) after the wake
 SLOPE_TOL = 0.3              # dB/dB about 3
+AT_ONCE = 2                  # ngspice runs at a time
 DECK = "benches/twotone.sp"
 
 
@@ -67,15 +69,16 @@ def write_deck(wd, k, a):
 
 
 def run_decks(wd, names):
-    """ngspice on each deck, all at once; CPU seconds of each run."""
-    procs = {}
-    for name in names:
-        log = open(os.path.join(wd, name + ".log"), "w")
-        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, stdout=log,
-                             stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=ROOT))
-        procs[p.pid] = (name, log, time.monotonic())
+    """ngspice on each deck, AT_ONCE at a time; CPU and wall seconds of each run."""
+    procs, waiting = {}, list(names)
     cpu, failed = {}, []
-    while procs:
+    while procs or waiting:
+        while waiting and len(procs) < AT_ONCE:
+            name = waiting.pop(0)
+            log = open(os.path.join(wd, name + ".log"), "w")
+            p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, stdout=log,
+                                 stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=ROOT))
+            procs[p.pid] = (name, log, time.monotonic())
         pid, status, usage = os.wait4(-1, 0)
         if pid not in procs:
             continue
@@ -124,20 +127,26 @@ def bench():
             raise model.BenchError("; ".join(failed))
         levels = [level_figures(os.path.join(wd, n + ".dat")) for n in names]
         result["levels"] = levels
-        lo, hi = sorted(levels, key=lambda v: v["p_pin_dbm"])
-        for tag, v in (("low", lo), ("high", hi)):
-            figures += [(f"p_{tag}_dbm", v["p_pin_dbm"]), (f"im3_{tag}_dbc", v["im3_dbc"]),
-                        (f"iip3_{tag}_dbm", v["iip3_dbm"])]
-        slope = tm.im3_slope(lo["p_pin_dbm"], lo["im3_v"], hi["p_pin_dbm"], hi["im3_v"])
-        sides = [tm.im3_slope(lo["p_pin_dbm"], lo[s], hi["p_pin_dbm"], hi[s])
-                 for s in ("im3_lo_v", "im3_hi_v")]
-        result.update(slope=slope, slope_lo=sides[0], slope_hi=sides[1])
-        figures += [("im3_slope", slope), ("im3_slope_lower", sides[0]),
-                    ("im3_slope_upper", sides[1])]
+        ranked = sorted(levels, key=lambda v: v["p_pin_dbm"])
+        for k, v in enumerate(ranked):
+            figures += [(f"p{k}_dbm", v["p_pin_dbm"]), (f"im3_{k}_dbc", v["im3_dbc"]),
+                        (f"iip3_{k}_dbm", v["iip3_dbm"])]
+        pairs = []
+        for k, (lo, hi) in enumerate(zip(ranked, ranked[1:])):
+            slope = tm.im3_slope(lo["p_pin_dbm"], lo["im3_v"], hi["p_pin_dbm"], hi["im3_v"])
+            sides = [tm.im3_slope(lo["p_pin_dbm"], lo[s], hi["p_pin_dbm"], hi[s])
+                     for s in ("im3_lo_v", "im3_hi_v")]
+            pairs.append({"from_dbm": lo["p_pin_dbm"], "to_dbm": hi["p_pin_dbm"],
+                          "slope": slope, "slope_lo": sides[0], "slope_hi": sides[1]})
+            figures += [(f"im3_slope_{k}{k + 1}", slope),
+                        (f"im3_slope_{k}{k + 1}_lower", sides[0]),
+                        (f"im3_slope_{k}{k + 1}_upper", sides[1])]
+        result["slopes"] = pairs
         figures += [(f"cpu_{n}_s", c) for n, (c, _) in sorted(cpu.items())]
-        tm.check_slope(slope, SLOPE_TOL, lo["p_pin_dbm"], hi["p_pin_dbm"])
-        result["iip3_dbm"] = hi["iip3_dbm"]
-        figures.insert(0, ("iip3_dbm", hi["iip3_dbm"]))
+        for pair in pairs:
+            tm.check_slope(pair["slope"], SLOPE_TOL, pair["from_dbm"], pair["to_dbm"])
+        result["iip3_dbm"] = ranked[-1]["iip3_dbm"]
+        figures.insert(0, ("iip3_dbm", ranked[-1]["iip3_dbm"]))
     except (model.BenchError, meas.MeasError) as e:
         error = str(e)
         result["error"] = error
@@ -166,38 +175,44 @@ def doc(run, out):
         "",
         f"Run: bench twotone (benches/twotone.toml, deck benches/twotone.sp), corner "
         f"{r['corner']}, view: schematic with the drawn core (zm_core) extracted, "
-        "capacitance only; no mismatch sample. Two tones at 2.450 and 2.451 GHz (1 MHz "
+        "capacitance only; no mismatch sample; ngspice with the configuration's options "
+        "(gear, reltol 1e-4), steps of at most 20 ps. Two tones at 2.450 and 2.451 GHz (1 MHz "
         "apart), each from 50 ohm a side on rfcm; LO 2.44 GHz, 0.4 V differential peak "
         "from 2 x 50 ohm; IF into 2 kohm || 2 pF. From power-down, en rising at 10 ns; "
         f"one common period, {1e9 * r['record_s'][0]:.0f}-{1e9 * r['record_s'][1]:.0f} ns, "
         "read after the wake. The level is the mean power of the two tones' differential "
         "pin voltage in 50 ohm, as the iip3 row; IIP3 = P + (fundamental - IM3)/2 with "
-        "the mean fundamental and the worse product (9 or 12 MHz).",
+        "the mean fundamental and the worse product (9 or 12 MHz). Amplitudes are "
+        "differential peak values at the IF pins.",
         "",
     ]
     if "levels" in r:
-        lines += ["| tone EMF | level at the pins | fundamental | IM3 at 9 MHz | IM3 at 12 MHz "
-                  "| IM3 | IIP3 |", "|---|---|---|---|---|---|---|"]
+        lines += ["| tone EMF | level at the pins | IF fundamental (10, 11 MHz) | IM3 at 9 MHz "
+                  "| IM3 at 12 MHz | IM3, worse | IIP3 |", "|---|---|---|---|---|---|---|"]
         for p, v in zip(r["levels_emf_dbm"], r["levels"]):
             lines.append(
                 f"| {p:.1f} dBm | {v['p_pin_dbm']:.2f} dBm | {1e3 * v['fund_v']:.2f} mV "
-                f"| {1e6 * v['im3_lo_v']:.2f} uV | {1e6 * v['im3_hi_v']:.2f} uV "
+                f"| {1e3 * v['im3_lo_v']:.4f} mV | {1e3 * v['im3_hi_v']:.4f} mV "
                 f"| {v['im3_dbc']:.1f} dBc | {v['iip3_dbm']:.2f} dBm |")
         lines.append("")
-    if "slope" in r:
-        lines.append(f"IM3 slope between the levels: {r['slope']:.2f} dB/dB (worse product; "
-                     f"9 MHz {r['slope_lo']:.2f}, 12 MHz {r['slope_hi']:.2f}); the check "
-                     f"asks 3 +- {SLOPE_TOL}.")
-        lines.append("")
+    if "slopes" in r:
+        lines += ["| between | IM3 slope, worse product | at 9 MHz | at 12 MHz |",
+                  "|---|---|---|---|"]
+        for q in r["slopes"]:
+            lines.append(f"| {q['from_dbm']:.2f} and {q['to_dbm']:.2f} dBm | "
+                         f"{q['slope']:.2f} dB/dB | {q['slope_lo']:.2f} | {q['slope_hi']:.2f} |")
+        lines += ["", f"The check asks 3 +- {SLOPE_TOL} dB/dB between each two neighbouring "
+                  "levels: a product that scales 1:1 with the tones would be the run's floor, "
+                  "not IM3.", ""]
     if "error" in r:
         lines += [f"**Failed:** {r['error']}", ""]
     else:
         lines += [f"**IIP3 = {r['iip3_dbm']:.2f} dBm** (transistors, {r['corner']}, from "
-                  "the higher level).", ""]
+                  "the highest level).", ""]
     if "cpu_s" in r:
         lines.append("CPU time: " + ", ".join(
-            f"{n} {c:.0f} s" for n, c in sorted(r["cpu_s"].items())) + " (ngspice, one "
-            "thread each, both at once).")
+            f"{n} {c:.0f} s" for n, c in sorted(r["cpu_s"].items())) + f" (ngspice, one "
+            f"thread each, {AT_ONCE} at a time).")
         lines.append("")
     with open(out, "w") as f:
         f.write("\n".join(lines))
