@@ -118,3 +118,48 @@ def test_two_tone_rejects_bad_tones_and_windows():
         meas.two_tone(t, y, 10e6, 11e6, 0.0, 0.75e-6)        # not whole periods
     with pytest.raises(meas.MeasError):
         meas.two_tone(t, y, 10e6, 11e6, 0.0, 2e-6)           # beyond the data
+
+
+# ---- the model bench's RF cubic: level and sign -------------------------------------
+def _model():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def _fake_runs(m, monkeypatch, readings):
+    """rf_products replaced by readings {level: (complex c3, im3 dBc)}; the levels asked."""
+    asked = []
+
+    def fake(wd, f_if, level):
+        asked.append(level)
+        c, im3 = readings(level)
+        return c, {"rf_tone_dbm": level - 0.2, "rf_im3_dbc": im3, "c3_rf_lower": 0,
+                   "c3_rf_upper": 0, "c3_rf_deg": 0}
+    monkeypatch.setattr(m, "rf_products", fake)
+    return asked
+
+
+@pytest.mark.parametrize("c3_dc", [-0.16, 0.16])
+def test_rf_cubic_one_run_in_the_cubic_takes_the_dc_sign(monkeypatch, c3_dc):
+    m = _model()
+    asked = _fake_runs(m, monkeypatch, lambda level: (-0.1 - 0.36j, -45.3))
+    c3, rf = m.rf_cubic("wd", 100e6, c3_dc)
+    assert asked == [m.RF_LEVEL_DBM]
+    assert rf["rf_runs"] == 1
+    assert c3 == pytest.approx(math.copysign(abs(-0.1 - 0.36j), c3_dc), rel=1e-12)
+
+
+def test_rf_cubic_past_the_cubic_runs_once_more_lower(monkeypatch):
+    m = _model()
+    first = m.RF_LEVEL_DBM
+    asked = _fake_runs(m, monkeypatch,
+                       lambda level: (13.1 + 1j, -18.0) if level == first else (53.3, -30.3))
+    c3, rf = m.rf_cubic("wd", 100e6, 22.2)
+    # -18 dBc aimed at -45 dBc as if 2 dB a dB: 13.5 dB lower
+    assert asked == [first, pytest.approx(first - 13.5)]
+    assert rf["rf_runs"] == 2 and rf["rf_im3_dbc"] == -30.3
+    assert c3 == pytest.approx(53.3)
