@@ -83,6 +83,9 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
   its final value after the time in row wake_up (limit 100 ns). The model's common mode
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
+- A board may decouple rfcm with up to 80 pF beside a 3 pF pad and a 5 pF driver input
+  behind 100 ohm: the wake then takes 56.9 to 97.1 ns (wake_rfcm, row wake_up_rfcm_load,
+  four corners, `signoff sim`); 90 pF read 108.0 ns at tt.
 - The trim DAC settles 11 to 22 ns after en (trim bench, four corners and ten tt samples,
   in the CI run named in section 7).
 

@@ -502,3 +502,44 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     vce_active, whose bleed design (note 75) leaves no room at 3.6 V. Fix: the screen's
     levels are +-150 and +100 mV; +100 mV stays, since it is where a good part has the
     least room in its window.
+82. **100 uA in power-down with a real reference source (ipd, 85 C, 3.6 V; review F3).**
+    The V/R diode, the trim reference and the bleed's iref copy hung on the iref pin with
+    no switch, and the benches fed iref from an ideal source across 1 Mohm and counted
+    only vcc and vdd12. Fix: a transmission gate on en between the pin and the inner
+    gate node nref, which is held at vss in power-down; every bench feeds iref from a PMOS
+    mirror on its own supply (benches/pins.inc), and ipd counts the current into iref.
+    pd_current 0.055 uA worst (ff_cold), of which 0.3 nA flows into iref (signoff sim,
+    four corners at 85 C, 3.6 V).
+83. **dclin 1.957 % at the crossing of best-case passives with slow devices, 3.0 V, -40 C
+    (dclin, rbcs_ss_cold, with the switched reference; 2.17 % before it).** The rsil drops
+    there: V/R reference 0.426 V (0.502 V at tt), RY half 0.148 V, IF drop 0.714 V. The
+    sinks have room (tail 0.398 V, emid 0.352 V) and the converter's VCE stays above
+    0.67 V; the error sits in the last 20 mV of the sweep (-0.41 % at +180 mV, -1.91 % at
+    +200 mV), where the rising IF node reaches vcc - 0.209 V, the follower's VCE 0.233 V
+    and the bleed's VSD 0.209 V: the top-of-swing limit of notes 74 and 75, not the
+    converter's VBE or the mid-tail sink as first analysed (note 57). Three attempts,
+    none kept: (1) the mid-tail sink at 35 units for 32: 1.990 %; (2) the lower pair's
+    tail sink on a gate line of its own (20u/1u units): 0.966 % at the crossing, but
+    vce_active 1.533 V at ss, 3.6 V, -40 C, and re-levelling to hold vce gives the room
+    back; (3) the bleed's supply-following part doubled and its iref copy cut to a
+    quarter, levelled to hold the drop at ss, 3.6 V, -40 C: 1.634 %. The IF drop follows
+    the passives and the supply, so the crossing needs an IF level independent of both
+    (a reference that does not follow rppd with the bleed retuned, or a common-mode loop
+    on the IF nodes). Listed in signoff/pending.
+84. **Wake 60.5 and 61.0 ns at ss_cold and ss_hot with the reference switched (wake).**
+    nref started from zero and 100 uA took about 6 ns to charge its gates; the sinks came
+    up after the diode-top header, whose 2 mA lifted rfcm through the clamp to 1.73 V, and
+    rfcm then settled with the replica's time constant (about 28 ns). Fix: the
+    transmission gate (its PMOS conducts as soon as its own complement falls) and a
+    start-up branch that charges nref at about 1 mA until it passes one threshold, with no
+    static current. Wake 20.0-26.6 ns at the four corners.
+85. **vce_powerdown 1.454 V at tt (limiter stage 2 on en's fall), first cut of note 84.**
+    The start-up and switch loaded the shared enable complement, whose NMOS had been
+    widened, so the ng line shut after the limiter's tops. Fix: a complement of its own
+    (enr) for the reference; vce_powerdown 1.222 V (tt, -40 C).
+86. **vce_active margin from 19 mV to 3 mV (vce, ss, 3.6 V, -40 C: 1.497 V).** The old
+    ideal reference lost about 1.5 uA into its 1 Mohm, so the part saw about 98.5 uA; the
+    mirror gives the designed 100 uA and the IF drop is 1.6 % larger. Not mended: re-
+    centring the bleed reopens the balance of note 75 against the top of the swing at
+    3.0 V, -40 C. The tester's own states keep their margin (notes 76 and 81); a reference
+    source more than about 0.3 % high would fail vce_active (1.5 % moved it 16 mV).

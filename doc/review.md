@@ -58,9 +58,11 @@ crossing that it left open.
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
 | F1 | the trim search's trials at far codes at +-200 mV put 1.6-1.8 V across an IF follower (tt, 3.3 V), 2.0 V at 3.6 V, 85 C | high | the search in two phases: the lower pair's offset at zero RF at both polarities, then the bow at +-100 mV beside the coarse code; no trial at +-200 mV (design note 76, with five circuit attempts that did not converge at -40 C) | vce_trim_search, vce_screen and their mismatch rows (benches/vce_trim.sp) | F1_RUN | F1_RESULT |
+| F3 | iref flowed in power-down into the V/R branch: 100.3 uA at 85 C, 3.6 V with a real reference source | high | transmission gate on en between the pin and the inner gate node, held at vss in power-down; start-up branch for the wake; iref fed in every bench from a PMOS mirror on its own supply and counted in pd_current (design notes 82, 84, 85) | pd_current (ipd counts the current into iref), wake_up, wake_up_rfcm_load (80 pF on rfcm), bias (the reference on) | F3_RUN | F3_RESULT |
 | F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
 | F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
 | F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; planted tail_sink_short (7.64 dB at tt) must fail screen_mismatch | F6_RUN | F6_RESULT |
+| crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | CROSS_RUN | CROSS_RESULT |
 | offset | the untrimmed IF offset read 80 mV at 3 sigma, against 30 mV a revision earlier | low | the bench's window lay in the differential settling (30-50 ns after en); moved to 100-120 ns with its drift printed (design note 80) | if_offset (stretch), offset bench | OFFSET_RUN | OFFSET_RESULT |
 
 ## 4. The I/Q pair plan (Q1-Q5)
