@@ -543,3 +543,26 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     centring the bleed reopens the balance of note 75 against the top of the swing at
     3.0 V, -40 C. The tester's own states keep their margin (notes 76 and 81); a reference
     source more than about 0.3 % high would fail vce_active (1.5 % moved it 16 mV).
+87. **The model's cubic came from the DC transfer and read about 3 dB high against the
+    transistors (review F2; model bench and `make twotone`, tt).** The model gave 19.13
+    dBm; the transistor two-tone at 2.45 GHz, tones 1 MHz apart, gives 15.96 dBm (doc/
+    twotone.md). The tanh^-1 cancellation holds with the quad held still; at 2.45 GHz the
+    third-order products are 2.3 times larger (C3 -0.375 against -0.162 per V^2) and lie
+    100-115 degrees from a real cubic's phase, mostly AM-PM. Fix: the model bench takes C3
+    from a transistor two-tone at 2.46/2.47 GHz over one 100 ns period (benches/
+    model_rf.sp); the model keeps the DC cubic as C3_DC for test mode. Model iip3 15.47
+    dBm at tt, 0.49 dB below the transistors.
+88. **The RF run's level (exploration, tt, tones 10 MHz apart).** Below -13 dBm the upper
+    product fell only 2.3 dB/dB, too near the run's own floor; from -7 to -4 dBm it rose
+    3.78 dB/dB, past the cubic; between -10 and -7 dBm 2.92 dB/dB. Fix: -7 dBm a tone,
+    where IM3 reads -42 to -50 dBc over the corners.
+89. **At ff_cold the two products gave cubics of opposite sign (-0.216 and +0.236; phase
+    -89 degrees).** Fix: C3 takes the size of the worse product with the DC cubic's sign.
+90. **diode_top_drop_long passed iip3 at tt with the RF cubic (+0.13 dBm).** At -7 dBm its
+    products stand past the cubic (-18 dBc). Fix: one run at a lower level whenever the
+    products exceed -30 dBc (-20.7 dBm: -30.3 dBc), which gives -5.97 dBm, a catch. Run at
+    the four corners in series, each model fault would take about 35 minutes of CI, so
+    both run the model bench at tt alone, as command faults on a patched copy.
+91. **The floor of a transistor two-tone near -62 dBc at +-1 MHz did not appear in this
+    deck.** A single tone leaves products at +-1 MHz below -84 dBc, and the two-tone IM3
+    falls 2.90 dB/dB from -12.2 to -18.2 dBm (-68.5 dBc there).

@@ -58,6 +58,7 @@ crossing that it left open.
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
 | F1 | the trim search's trials at far codes at +-200 mV put 1.6-1.8 V across an IF follower (tt, 3.3 V), 2.0 V at 3.6 V, 85 C | high | the search in two phases: the lower pair's offset at zero RF at both polarities, then the bow at +-100 mV beside the coarse code; no trial at +-200 mV (design note 76, with five circuit attempts that did not converge at -40 C) | vce_trim_search, vce_screen and their mismatch rows (benches/vce_trim.sp) | F1_RUN | F1_RESULT |
+| F2 | the iip3 row was the model's exact cubic from the DC transfer, 2.9 dB above a transistor two-tone at 2.45 GHz | high | the model takes its mixing cubic from a transistor two-tone in the model bench at each corner (tones 10 MHz apart, one lower run when the products pass the cubic); the DC cubic stays for test mode (design notes 87-90) | `make twotone` (tt, tones 1 MHz apart, three levels) against the model bench's iip3 at tt | `make twotone` and `signoff sim` of model, tt, schematic with the core extracted | met: transistors 15.96 dBm (slopes 2.90 and 3.11 dB/dB), model 15.47 dBm, 0.49 dB apart (doc/twotone.md) |
 | F3 | iref flowed in power-down into the V/R branch: 100.3 uA at 85 C, 3.6 V with a real reference source | high | transmission gate on en between the pin and the inner gate node, held at vss in power-down; start-up branch for the wake; iref fed in every bench from a PMOS mirror on its own supply and counted in pd_current (design notes 82, 84, 85) | pd_current (ipd counts the current into iref), wake_up, wake_up_rfcm_load (80 pF on rfcm), bias (the reference on) | F3_RUN | F3_RESULT |
 | F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
 | F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
