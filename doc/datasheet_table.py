@@ -22,7 +22,9 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 MODEL_FIGURES = [("g_dc", "test-mode DC gain G at the RF pins", "V/V"),
-                 ("c3_per_v2", "cubic coefficient C3", "1/V^2"),
+                 ("c3_per_v2", "cubic coefficient C3, mixing, from the RF two-tone", "1/V^2"),
+                 ("c3_dc_per_v2", "cubic coefficient C3_DC, test mode, from the DC transfer", "1/V^2"),
+                 ("rf_im3_dbc", "IM3 of the RF two-tone behind C3 (tones 10 MHz apart)", "dBc"),
                  ("f_if_mhz", "IF pole F_IF", "MHz"),
                  ("t_wake_ns", "wake time T_WAKE", "ns"),
                  ("v_lo_mv", "offset ahead of the quad V_LO (mid code)", "mV"),
@@ -31,6 +33,7 @@ MODEL_FIGURES = [("g_dc", "test-mode DC gain G at the RF pins", "V/V"),
                  ("cg_model_db", "conversion gain, model, same tone", "dB"),
                  ("cg_err_db", "model less transistors (row model_agreement)", "dB"),
                  ("iip3_dbm", "IIP3, model, two tones 1 MHz apart (row iip3)", "dBm"),
+                 ("iip3_dc_cubic_dbm", "IIP3 that the DC cubic alone would give", "dBm"),
                  ("im3_slope", "IM3 against level between the two tone levels", "dB/dB")]
 
 
