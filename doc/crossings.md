@@ -14,7 +14,41 @@ drawn core extracted). The corners are listed in the following table.
 | rbcs_ss_cold | ss, HBT wcs | bcs | 3.0 V | -40 C |
 | rbcs_ss_hot | ss, HBT wcs | bcs | 3.0 V | 85 C |
 
-## 1. Results
+## 1. Results of this revision
+
+The figures below come from one run of `make -j 6 crossings` on the circuit as built now
+(the two-phase trim search, the switched reference fed from a PMOS mirror, the screen
+around the part's own zero-RF readings at +-150 and +100 mV), each bench at each crossing
+with `signoff sim`, no mismatch, schematic view with the drawn core extracted; logs in
+build/crossings. Seven runs at ss_cold_hv and rwcs_ff_cold were started again after a
+configuration error, niced, beside the clean-clone CI run; a cell marked "not run" did
+not finish in this session. vce_trim runs at 3.6 V, -40 and 85 C (its rows' own
+conditions) at each crossing's process. The limits are the specification's, or the
+project's own rows.
+
+CROSS_TABLE_1
+
+CROSS_TABLE_2
+
+The bias bench gives the rsil drops there (volts; at tt: diode top 1.030, IF load 0.842,
+V/R reference 0.502).
+
+CROSS_TABLE_3
+
+## 2. What misses
+
+- dclin at rbcs_ss_cold, 1.957 %: the rising IF node reaches vcc - 0.21 V at +200 mV,
+  the top-of-swing limit of design notes 74 and 75; three attempts are recorded in design
+  note 83, none kept. Listed in signoff/pending (crossings).
+- The comparator's block bench at rwcs_ff_cold (worst-case passives, fast devices,
+  3.0 V, -40 C): two wrong verdicts with the IF 9.9 mV inside the upper edge of its
+  +-10 mV window at +1.0 V, and a decision time of 101 ns against 1.4-1.9 ns elsewhere;
+  its offset or decision there exceeds the screen's 10 mV comparator guard. Not traced;
+  listed in signoff/pending (crossings-wcomp).
+
+## 3. Earlier revisions
+
+### Results of the first revision
 
 The figures below come from one run of the target on the circuit as it stood before the
 window comparator's rework (the comparator does not take part in these benches, except
@@ -47,7 +81,7 @@ The level shifter (blk_lvlup) switched at every crossing with 0.6-1.1 ns rise an
 swing with its own checks passing. The function bench and the comparator's block bench
 were not run at the crossings by this target in that run.
 
-## 2. This revision: dclin and function
+### The second revision: dclin and function
 
 The dclin and function benches were run again at every crossing on the circuit as
 built now (2 mA IF followers, the comparator as reworked, DC transfer as static sweeps
@@ -70,7 +104,7 @@ gives the staircase's error). The sequencer's six sequences gave the right verdi
 every crossing, rbcs_ss_cold included: the DC gain there, 4.74, lies inside the
 screen's window [4.18, 5.8].
 
-## 3. The miss at rbcs_ss_cold
+### The miss at rbcs_ss_cold, as first analysed
 
 Every rsil drop is iref R_rppd, so it follows the rppd corner: with best-case passives
 the V/R reference reads 0.419 V, 15 % under typical. At -40 C with slow devices the

@@ -57,14 +57,14 @@ crossing that it left open.
 
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
-| F1 | the trim search's trials at far codes at +-200 mV put 1.6-1.8 V across an IF follower (tt, 3.3 V), 2.0 V at 3.6 V, 85 C | high | the search in two phases: the lower pair's offset at zero RF at both polarities, then the bow at +-100 mV beside the coarse code; no trial at +-200 mV (design note 76, with five circuit attempts that did not converge at -40 C) | vce_trim_search, vce_screen and their mismatch rows (benches/vce_trim.sp) | F1_RUN | F1_RESULT |
+| F1 | the trim search's trials at far codes at +-200 mV put 1.6-1.8 V across an IF follower (tt, 3.3 V), 2.0 V at 3.6 V, 85 C | high | the search in two phases: the lower pair's offset at zero RF at both polarities, then the bow at +-100 mV beside the coarse code; no trial at +-200 mV (design note 76, with five circuit attempts that did not converge at -40 C) | vce_trim_search, vce_screen and their mismatch rows (benches/vce_trim.sp) | `signoff sim` of vce_trim at tt (3.6 V, -40 and 85 C) and with 10 samples (tt, 3.6 V, 85 C); `make crossings`; schematic with the core extracted | met: the search's trials 1.14-1.26 V and the screen 1.27-1.37 V against 1.5 V (10 samples); 1.44 V at most at the crossings; a far code at +-200 mV still reads 1.78-2.00 V, a state the procedure no longer drives |
 | F2 | the iip3 row was the model's exact cubic from the DC transfer, 2.9 dB above a transistor two-tone at 2.45 GHz | high | the model takes its mixing cubic from a transistor two-tone in the model bench at each corner (tones 10 MHz apart, one lower run when the products pass the cubic); the DC cubic stays for test mode (design notes 87-90) | `make twotone` (tt, tones 1 MHz apart, three levels) against the model bench's iip3 at tt | `make twotone` and `signoff sim` of model, tt, schematic with the core extracted | met: transistors 15.96 dBm (slopes 2.90 and 3.11 dB/dB), model 15.47 dBm, 0.49 dB apart (doc/twotone.md) |
-| F3 | iref flowed in power-down into the V/R branch: 100.3 uA at 85 C, 3.6 V with a real reference source | high | transmission gate on en between the pin and the inner gate node, held at vss in power-down; start-up branch for the wake; iref fed in every bench from a PMOS mirror on its own supply and counted in pd_current (design notes 82, 84, 85) | pd_current (ipd counts the current into iref), wake_up, wake_up_rfcm_load (80 pF on rfcm), bias (the reference on) | F3_RUN | F3_RESULT |
+| F3 | iref flowed in power-down into the V/R branch: 100.3 uA at 85 C, 3.6 V with a real reference source | high | transmission gate on en between the pin and the inner gate node, held at vss in power-down; start-up branch for the wake; iref fed in every bench from a PMOS mirror on its own supply and counted in pd_current (design notes 82, 84, 85) | pd_current (ipd counts the current into iref), wake_up, wake_up_rfcm_load (80 pF on rfcm), bias (the reference on) | `signoff sim` of ipd, wake, wake_rfcm and bias at the four corners, schematic with the core extracted | met: pd_current 0.055 uA worst (ff_cold), 0.3 nA of it into iref; wake 20.0-26.6 ns; 56.9-97.1 ns with 80 pF on rfcm; vce_active 1.497 V at ss, -40 C, 3.6 V (3 mV of margin, design note 86) |
 | F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
 | F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
-| F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; planted tail_sink_short (7.64 dB at tt) must fail screen_mismatch | F6_RUN | F6_RESULT |
-| crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | CROSS_RUN | CROSS_RESULT |
-| offset | the untrimmed IF offset read 80 mV at 3 sigma, against 30 mV a revision earlier | low | the bench's window lay in the differential settling (30-50 ns after en); moved to 100-120 ns with its drift printed (design note 80) | if_offset (stretch), offset bench | OFFSET_RUN | OFFSET_RESULT |
+| F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; planted tail_sink_short (7.64 dB at tt) must fail screen_mismatch | `signoff sim` of screen at tt with 10 samples (+-150 and +100 mV); `make screen-mismatch` at rbcs_ss_hot (+-200 and +100 mV levels); function at tt and ss_hot; schematic with the core extracted | met: 0 rejects in 10 samples at tt (worst margin 43.7 mV) and at rbcs_ss_hot (10.6 mV, with the +-200 mV levels, not rerun under mismatch with the present ones); tail_sink_short (7.64 dB) rejected in all 10; function 0 errors |
+| crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | `make -j 6 crossings` (dclin at each crossing), schematic with the core extracted | pending: 1.957 % at rbcs_ss_cold (best attempt 1.634 %); the other crossings 0.21-0.87 % |
+| offset | the untrimmed IF offset read 80 mV at 3 sigma, against 30 mV a revision earlier | low | the bench's window lay in the differential settling (30-50 ns after en); moved to 100-120 ns with its drift printed (design note 80) | if_offset (stretch), offset bench | an exploration run of the offset bench to 300 ns (tt, 3 samples); the offset bench in CI | mended in the bench: settled, three samples read +4.1, -2.2 and +12.4 mV against -11.1, -32.3 and +30.0 mV in the old window; the 20-sample figure is the CI run's (stretch row, printed) |
 
 ## 4. The I/Q pair plan (Q1-Q5)
 
