@@ -21,19 +21,46 @@ The figures below come from one run of `make -j 6 crossings` on the circuit as b
 around the part's own zero-RF readings at +-150 and +100 mV), each bench at each crossing
 with `signoff sim`, no mismatch, schematic view with the drawn core extracted; logs in
 build/crossings. Seven runs at ss_cold_hv and rwcs_ff_cold were started again after a
-configuration error, niced, beside the clean-clone CI run; a cell marked "not run" did
-not finish in this session. vce_trim runs at 3.6 V, -40 and 85 C (its rows' own
-conditions) at each crossing's process. The limits are the specification's, or the
+configuration error, niced, beside the clean-clone CI run; five of them (function at
+both, dclin and the screen at rwcs_ff_cold, the screen at ss_cold_hv) reached signoff's
+30-minute time-out there with no figure, and vce_trim at both had not finished when this
+record was written; a cell marked "no figure" is such a run, not a pass. vce_trim runs at 3.6 V, -40 and 85 C (its rows' own
+conditions) at each crossing's process, so the two rbcs crossings give the same figures. The limits are the specification's, or the
 project's own rows.
 
-CROSS_TABLE_1
+The rows' benches at each crossing are given in the following table.
 
-CROSS_TABLE_2
+| crossing | dclin (<= 1 %) | trim code | gain (>= 8 dB) | switching factor (+-1 dB) | wake (<= 100 ns) | trim span (>= 27 mV) | vce, search (<= 1.5 V) | vce, screen (<= 1.5 V) | function errors (0) | screen rejects (0) | screen margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.212 % | 31 | 9.85 dB | -0.251 dB | 24.4 ns | 57.7 mV | no figure | no figure | no figure | no figure | no figure |
+| ff_hot_lv | 0.875 % | 31 | 9.35 dB | -0.462 dB | 24.8 ns | 65.3 mV | 1.141 V | 1.260 V | 0 | 0 | 49.4 mV |
+| rwcs_ff_cold | no figure | no figure | 10.51 dB | -0.147 dB | 22.0 ns | 58.3 mV | no figure | no figure | no figure | no figure | no figure |
+| rwcs_ff_hot | 0.609 % | 31 | 9.72 dB | -0.274 dB | 25.0 ns | 85.6 mV | 1.438 V | 1.424 V | 0 | 0 | 60.7 mV |
+| rbcs_ss_cold | 1.957 % | 31 | 9.39 dB | -0.360 dB | 21.9 ns | 43.8 mV | 1.099 V | 1.218 V | 0 | 0 | 46.4 mV |
+| rbcs_ss_hot | 0.818 % | 31 | 8.85 dB | -0.470 dB | 27.1 ns | 63.5 mV | 1.099 V | 1.218 V | 0 | 0 | 21.6 mV |
+
+The block benches are given in the following table.
+
+| crossing | level shifter rise / fall | limiter swing | comparator errors | comparator decision |
+|---|---|---|---|---|
+| ss_cold_hv | 0.63 / 0.94 ns | 0.429 V | 0 | 1.4 ns |
+| ff_hot_lv | 0.74 / 1.12 ns | 0.360 V | 0 | 1.5 ns |
+| rwcs_ff_cold | 0.60 / 0.90 ns | 0.430 V | 2 | 101.0 ns |
+| rwcs_ff_hot | 0.74 / 1.12 ns | 0.438 V | 0 | 1.6 ns |
+| rbcs_ss_cold | 0.98 / 1.39 ns | 0.353 V | 0 | 1.5 ns |
+| rbcs_ss_hot | 1.11 / 1.62 ns | 0.356 V | 0 | 1.9 ns |
 
 The bias bench gives the rsil drops there (volts; at tt: diode top 1.030, IF load 0.842,
 V/R reference 0.502).
 
-CROSS_TABLE_3
+| crossing | diode top | IF load | RY half | V/R reference | iref |
+|---|---|---|---|---|---|
+| ss_cold_hv | 1.116 | 0.953 | 0.201 | 0.532 | 100.25 uA |
+| ff_hot_lv | 0.973 | 0.803 | 0.179 | 0.467 | 100.21 uA |
+| rwcs_ff_cold | 0.961 | 0.862 | 0.177 | 0.530 | 100.15 uA |
+| rwcs_ff_hot | 1.123 | 0.935 | 0.208 | 0.572 | 100.16 uA |
+| rbcs_ss_cold | 0.837 | 0.714 | 0.148 | 0.426 | 100.08 uA |
+| rbcs_ss_hot | 0.960 | 0.784 | 0.172 | 0.465 | 100.09 uA |
 
 ## 2. What misses
 
