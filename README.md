@@ -101,11 +101,10 @@ settled at once in mixing mode, where the quad chops any trim offset (wake). The
 bench's fitted parameters and both conversion gains per corner are in the datasheet,
 section 7. The noise figure is an estimate from .noise with the LO held static in test
 mode, because ngspice has no periodic noise analysis; the bench names what it leaves out.
-The untrimmed IF offset grew from 30 mV (offset, tt, 20 samples, before the comparator's
-rework and the ordered wake) to 80 mV; its cause has not been traced. The mismatch
-samples of this revision are evidently new draws (codes 24-37 against 28-37 before the
-bleed's added devices of design note 75), so a sample number does not name the same part
-as before.
+The untrimmed IF offset read 80 mV at 3 sigma because the offset bench's window lay
+inside the differential settling after en (design note 80); the bench now reads
+100-120 ns. Devices added in a revision change what each mismatch sample draws, so a
+sample number does not name the same part from one revision to the next.
 
 The test-mode DC transfer at typical, the model's gain and IM3 against RF level and the
 wake are drawn in the datasheet (doc/datasheet.md, section 7), from `make model-sweep`.
@@ -137,10 +136,11 @@ sim`, tt, before the trim and comparator work).
 ![zm_core layout](doc/zm_core_layout.png)
 
 The range crossings that the four corners do not hold are recorded in doc/crossings.md
-(`make crossings`, outside CI); dclin misses there at best-case passives with slow devices
-at 3.0 V and -40 C (2.17 % after the bleed of design note 75, 3.56 % before; static
-sweep), listed in signoff/pending; the function bench with the sequencer passed at every
-crossing before that change, and the crossings were not rerun after it.
+(`make crossings`, outside CI). dclin misses at best-case passives with slow devices at
+3.0 V and -40 C (1.957 %; three attempts recorded in design note 83), and the
+comparator's block bench misses at worst-case passives with fast devices at 3.0 V and
+-40 C; both stand in signoff/pending. Five runs of this revision's crossings gave no
+figure (a time-out beside the CI run) and are named there.
 
 ### Planted faults
 
