@@ -48,11 +48,12 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 ## 2. Results
 
 Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in the
-clean-clone CI run named in section 5: the named bench at the four corners (tt 3.3 V 27 C, ss_cold
-3.0 V -40 C, ss_hot 3.0 V 85 C, ff_cold 3.6 V -40 C; slow corners with worst-case passives
-and HBTs), kit models from signoff. The view is the schematic with the drawn core
-extracted (capacitance only); the other blocks are simulated from their SPICE netlists with
-estimated wire loads. The limits are the specification's.
+clean-clone CI run of commit fbab67b (section 5), read from its runs' logs: the named
+bench at the four corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_cold
+3.6 V -40 C; slow corners with worst-case passives and HBTs), kit models from signoff. The
+view is the schematic with the drawn core extracted (capacitance only); the other blocks
+are simulated from their SPICE netlists with estimated wire loads. The limits are the
+specification's.
 
 The following table gives, for every row of the specification, the worst figure over the
 corners that the row is held at.
@@ -61,42 +62,47 @@ corners that the row is held at.
 |---|---|---|---|---|---|
 | function_tt | 0 checks failed | 0 | tt | function (zm_seq co-simulated) | met |
 | function | 0 checks failed | 0 at every corner | all four | function (zm_seq co-simulated) | met |
-| conversion_gain | >= 8 dB | 9.22 dB (tt 9.64 dB) | ss_hot | gain | met |
-| dc_linearity | <= 1 % FS | 0.573 % (tt 0.482 %, ss_cold 0.444 %, ff_cold 0.531 %) | ss_hot | dclin | met |
-| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.565 %, trimmed; untrimmed up to 4.64 % | tt, sample 2 | dclin | met |
-| switching_factor | -1 to +1 dB | -0.36 dB (range -0.36 to -0.25) | tt | tmgain | met |
-| wake_up | <= 100 ns | 22.5 ns | tt | wake | met |
-| pd_current | <= 1 uA at 85 C, 3.6 V | 0.054 uA, worst of three control states | ff_cold | ipd | met |
-| active_current | <= 17 mA at tt | 14.08 mA | tt | iact | met |
-| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.481 V (IF follower at the +-200 mV test extreme) | ss_cold and ss_hot, -40 C | vce | met |
-| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.220 V | ss_cold and ss_hot, -40 C | vce | met |
-| iip3 | >= 0 dBm (model) | 17.85 dBm (tt 19.13 dBm) | ss_hot | model | met |
-| model_agreement | -1 to +1 dB (model less transistors) | +0.35 dB (range +0.23 to +0.35) | ff_cold | model | met |
-| nf_dsb (stretch) | <= 18 dB, estimate | 27.9 dB (tt 27.0 dB) | ss_hot | noise | unmet, printed |
-| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 80.3 mV | tt | offset | unmet, printed |
+| conversion_gain | >= 8 dB | 9.23 dB (tt 9.65 dB) | ss_hot | gain | met |
+| dc_linearity | <= 1 % FS | 0.581 % (tt 0.451 %, ss_cold 0.394 %, ff_cold 0.474 %) | ss_hot | dclin | met |
+| dc_linearity_mismatch | <= 1 % FS, 10 samples | 0.566 %, trimmed | tt, sample 1 | dclin | met |
+| switching_factor | -1 to +1 dB | -0.358 dB (range -0.358 to -0.251) | tt | tmgain | met |
+| wake_up | <= 100 ns | 26.6 ns | ss_hot | wake | met |
+| pd_current | <= 1 uA at 85 C, 3.6 V | 0.055 uA, worst of three control states, the current into iref counted | ff_cold | ipd | met |
+| active_current | <= 17 mA at tt | 14.26 mA | tt | iact | met |
+| vce_active | <= 1.5 V at 3.6 V, -40 and 85 C | 1.497 V (IF follower at the +-200 mV test extreme; 3 mV of margin, design note 86) | ss, -40 C | vce | met |
+| vce_powerdown | <= 1.5 V at 3.6 V, -40 and 85 C | 1.231 V | ss, -40 C | vce | met |
+| iip3 | >= 0 dBm (model) | 14.31 dBm (tt 15.68 dBm; transistors 15.96 dBm at tt, `make twotone`) | ss_hot | model | met |
+| model_agreement | -1 to +1 dB (model less transistors) | +0.342 dB (range +0.218 to +0.342) | tt | model | met |
+| nf_dsb (stretch) | <= 18 dB, estimate | 27.99 dB (tt 27.07 dB) | ss_hot | noise | unmet, printed |
+| if_offset (stretch) | +-20 mV, 3 sigma of 20 | 27.9 mV (window settled: drift at most 0.134 mV) | tt | offset | unmet, printed |
 | seq_bench | 0 failures | 0 | logic | seq_tb (Icarus, around the model) | met |
 | seq_reset | 0 unknown outputs | 0 | logic | seq_reset (Icarus) | met |
 | seq_routed | 0 violations | 0 | stock flow | seq_flow | met |
-| seq_setup | >= 0 ns | 7.79 ns | slow Liberty, 5 % derate | seq_flow | met |
-| seq_hold | >= 0 ns | 0.096 ns | fast Liberty | seq_flow | met |
+| seq_setup | >= 0 ns | 7.71 ns | slow Liberty, 5 % derate | seq_flow | met |
+| seq_hold | >= 0 ns | 0.102 ns | fast Liberty | seq_flow | met |
 
 The project's own rows, in the same run, are given in the following table.
 
 | row | limit | figure | worst at | bench | status |
 |---|---|---|---|---|---|
-| trim_reach | >= 27 mV | 43.9 mV | ff_cold | trim | met |
+| trim_reach | >= 27 mV | 44.7 mV | ff_cold | trim | met |
 | trim_bits | <= 0.5 LSB | 0.089 LSB | ff_cold | trim | met |
-| trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.231 LSB | tt, sample 7 | trim | met |
-| trim_monotonic | <= 1 LSB, 10 samples | 0.429 LSB | tt, sample 7 | trim | met |
+| trim_bits_mismatch | <= 0.5 LSB, 10 samples | 0.262 LSB | tt, sample 8 | trim | met |
+| trim_monotonic | <= 1 LSB, 10 samples | 0.506 LSB | tt, sample 8 | trim | met |
 | trim_output_monotonic | 0 steps | 0 | every corner | trim | met |
-| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 0.610 % | tt, sample 9 | dclin_held | met |
-| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 0.677 % | tt, sample 3 | dclin_held | met |
+| dc_linearity_held_cold | <= 1 % at -40 C, code from 27 C, 10 samples | 0.651 % | tt, sample 1 | dclin_held | met |
+| dc_linearity_held_hot | <= 1 % at 85 C, code from 27 C, 10 samples | 0.603 % | tt, sample 10 | dclin_held | met |
 | wcomp_offset | <= 10 mV at the IF pins | 0.084 mV | ss_hot | wcomp_vos | met |
 | wcomp_offset_mismatch | <= 10 mV, 10 samples | 3.47 mV | tt, sample 3 | wcomp_vos | met |
+| vce_trim_search | <= 1.5 V at 3.6 V, -40 and 85 C | 1.359 V | ss, 85 C | vce_trim | met |
+| vce_trim_search_mismatch | <= 1.5 V, 10 samples, 3.6 V, 85 C | 1.282 V | tt, sample 9 | vce_trim | met |
+| vce_screen | <= 1.5 V at 3.6 V, -40 and 85 C | 1.380 V | ss, 85 C | vce_trim | met |
+| vce_screen_mismatch | <= 1.5 V, 10 samples, 3.6 V, 85 C | 1.405 V | tt, sample 9 | vce_trim | met |
+| screen_mismatch | 0 verdicts failed, 10 samples | 0 in samples 1-4 (worst margin 49.6 mV); samples 5-10 still ran when this was written | tt | screen | see section 5 |
+| wake_up_rfcm_load | <= 100 ns with 80 pF on rfcm | 56.9-97.1 ns in `signoff sim` at the four corners; still ran in the CI run when this was written | tt | wake_rfcm | see section 5 |
 
-Other figures of the same run: test-mode DC gain 4.70 (ss_hot) to 5.09 (ss_cold); trim
-codes found in the 10 mismatch samples 24 to 37 (nominal parts 31 at every corner); the
-trim settles 11-22 ns after en (trim); the differential IF output of the wake bench is
+Other figures: trim codes found in 10 mismatch samples 24 to 37 (nominal parts 31;
+dclin, tt); the trim settles 11-22 ns after en (trim, an earlier CI run); the differential IF output of the wake bench is
 settled at once in mixing mode, where the quad chops any trim offset (wake). The model
 bench's fitted parameters and both conversion gains per corner are in the datasheet,
 section 7. The noise figure is an estimate from .noise with the LO held static in test
