@@ -202,6 +202,12 @@ iip3 and model_agreement are the model's (view model, parameters from the same c
 the seq rows are the sequencer's (logic: Icarus, and the stock flow at its slow and fast
 Liberty).
 
+The two generated tables below are still those of the clean-clone CI run of commit
+7839387, the previous revision, because the CI run of this revision (commit fbab67b) had
+not finished when this datasheet was written. This revision's figures, read from that
+run's logs, are in the README, section 2; the new rows (vce_trim_search, vce_screen and
+their mismatch rows, screen_mismatch, wake_up_rfcm_load) appear there only.
+
 <!-- rows: begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|---|---|
