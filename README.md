@@ -242,17 +242,16 @@ everything that failed is on the list signoff/pending.
     make twotone      # the transistor two-tone at 2.45 GHz, tones 1 MHz apart, tt (doc/twotone.md)
     make screen-mismatch  # the screen under 10 samples at tt and at rbcs_ss_hot, outside CI
 
-.ci/run installs what it uses, runs `make test` and prints signoff/pending. On the 8-core
-machine, .ci/run on a clean clone with an empty HOME took 41 minutes (2483 s) of wall time
-at commit 7839387, whose circuits and benches this revision keeps (a `make model-sweep`
-ran beside it on two cores; the revision before the bleed of design note 75 took 2233 s).
-It ended in SIGNOFF OPEN: every row of the specification met, and the one open item, the
-planted fault diode_top_drop_long, on signoff/pending. That is over the 30 minutes that
-CI aims at: signoff gives each fault an equal share of the cores (one each with five
-faults), so each of the two model faults runs the model bench's four corners one after
-another, 18-21 minutes after a spec stage of about 20. A looser tolerance for the model
-bench's tone run stopped at ss_hot and was not kept (design note 73). On a 2-core machine
-expect about three times the wall time.
+.ci/run installs what it uses, runs `make test` and prints signoff/pending. The clean-clone
+run of this revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
+niced crossing runs and, for its first minutes, two runs of the model bench's exploration,
+so its wall time is no clean measure; its signoff run of zanda_mixer.toml was still in the
+spec stage after 45 minutes and had not ended when these records were written, so its
+verdict and wall time are not given here. Every row that had finished by then was met
+(section 2). The revision before this one took 41 minutes (2483 s, commit 7839387); this
+one adds the vce_trim, screen and wake_rfcm benches and a longer offset run to the spec
+stage, and three faults (seq_hold_pol_fixed, tail_sink_short at ten samples, and the two
+model faults now at tt alone), so it will not fit the 45 minutes budgeted for it.
 
 The specification also asks that two of the kit's layout rules be measured in a script of
 the project's own: the substrate-tie distance of an N+ area outside a well (LU.b) and the
