@@ -250,8 +250,8 @@ spec stage after 45 minutes and had not ended when these records were written, s
 verdict and wall time are not given here. Every row that had finished by then was met
 (section 2). The revision before this one took 41 minutes (2483 s, commit 7839387); this
 one adds the vce_trim, screen and wake_rfcm benches and a longer offset run to the spec
-stage, and three faults (seq_hold_pol_fixed, tail_sink_short at ten samples, and the two
-model faults now at tt alone), so it will not fit the 45 minutes budgeted for it.
+stage, two new faults (seq_hold_pol_fixed, and tail_sink_short at ten samples) and the two
+model faults at tt alone; it is expected to exceed the 45 minutes budgeted for it.
 
 The specification also asks that two of the kit's layout rules be measured in a script of
 the project's own: the substrate-tie distance of an N+ area outside a well (LU.b) and the
