@@ -98,8 +98,8 @@ The project's own rows, in the same run, are given in the following table.
 | vce_trim_search_mismatch | <= 1.5 V, 10 samples, 3.6 V, 85 C | 1.282 V | tt, sample 9 | vce_trim | met |
 | vce_screen | <= 1.5 V at 3.6 V, -40 and 85 C | 1.380 V | ss, 85 C | vce_trim | met |
 | vce_screen_mismatch | <= 1.5 V, 10 samples, 3.6 V, 85 C | 1.405 V | tt, sample 9 | vce_trim | met |
-| screen_mismatch | 0 verdicts failed, 10 samples | 0 in samples 1-4 (worst margin 49.6 mV); samples 5-10 still ran when this was written | tt | screen | see section 5 |
-| wake_up_rfcm_load | <= 100 ns with 80 pF on rfcm | 56.9-97.1 ns in `signoff sim` at the four corners; still ran in the CI run when this was written | tt | wake_rfcm | see section 5 |
+| screen_mismatch | 0 verdicts failed, 10 samples | 0 (worst margin 45.9 mV) | tt, sample 5 | screen | met |
+| wake_up_rfcm_load | <= 100 ns with 80 pF on rfcm | 97.1 ns (56.9-97.1 ns) | tt | wake_rfcm | met |
 
 Other figures: trim codes found in 10 mismatch samples 24 to 37 (nominal parts 31;
 dclin, tt); the trim settles 11-22 ns after en (trim, an earlier CI run); the differential IF output of the wake bench is
@@ -245,10 +245,9 @@ everything that failed is on the list signoff/pending.
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. The clean-clone
 run of this revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
 niced crossing runs and, for its first minutes, two runs of the model bench's exploration,
-so its wall time is no clean measure; its signoff run of zanda_mixer.toml was still in the
-spec stage after 45 minutes and had not ended when these records were written, so its
-verdict and wall time are not given here. Every row that had finished by then was met
-(section 2). The revision before this one took 41 minutes (2483 s, commit 7839387); this
+so its wall time is no clean measure. Its signoff run of zanda_mixer.toml ended the spec
+stage after 54 minutes with every row met (section 2) and was in its fault stage when
+these records were written, so its verdict and wall time are not given here. The revision before this one took 41 minutes (2483 s, commit 7839387); this
 one adds the vce_trim, screen and wake_rfcm benches and a longer offset run to the spec
 stage, two new faults (seq_hold_pol_fixed, and tail_sink_short at ten samples) and the two
 model faults at tt alone; it is expected to exceed the 45 minutes budgeted for it.
