@@ -156,7 +156,7 @@ model bench at tt alone on the patched copy (`signoff sim ... model --corner tt`
 on its "row ..., missed" line), since the bench's two transistor tone runs take about 6
 minutes a corner and a row's fault runs every corner in series on one core; the others
 rerun their row at every corner it holds. The CI run named in section 5 gives which were
-caught.
+caught; in the CI run of fbab67b every one was.
 
 | fault | kind | slip | must fail | configuration |
 |---|---|---|---|---|
