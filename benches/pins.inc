@@ -12,13 +12,14 @@ Vcc   vcc   0 dc {vdd} pwl(0 0 1n {vdd})
 .param vdd12_on = 0
 Vdd12 vdd12 0 dc {vdd12} pwl(0 0 {max(vdd12_on, 1p)} 0 {vdd12_on + 1n} {vdd12})
 
-* reference: 100 uA from a PMOS mirror on its own supply vref, so the pin rises to vref
-* when the part opens it; the diode and its ideal 100 uA are test equipment on Vrefi,
-* and i(Vref) is the current into iref. 40u/2u: within 0.2 % from 0.5 to 2.3 V at the
-* pin (vref 3.0 V)
+* reference: 100 uA times iref_scale (the datasheet's tolerance is +-5 %) from a PMOS
+* mirror on its own supply vref, so the pin rises to vref when the part opens it; the
+* diode and its ideal current are test equipment on Vrefi, and i(Vref) is the current
+* into iref. 40u/2u: within 0.2 % from 0.5 to 2.3 V at the pin (vref 3.0 V)
 Vref  vref  0 dc {vdd} pwl(0 0 1n {vdd})
 Vrefi vrefi 0 dc {vdd} pwl(0 0 1n {vdd})
-Irefi rgi   0 dc 100u pwl(0 0 1n 100u)
+.param iref_scale = 1
+Irefi rgi   0 dc {100u*iref_scale} pwl(0 0 1n {100u*iref_scale})
 XMri  rgi  rgi vrefi vrefi sg13_hv_pmos w=40u l=2u ng=4
 XMro  iref rgi vref  vref  sg13_hv_pmos w=40u l=2u ng=4
 

@@ -24,3 +24,8 @@ let q3   = v(xdut.qn)   - v(xdut.xcore.cb)
 let q4   = v(xdut.qp)   - v(xdut.xcore.cb)
 * rfcm clamp
 let qcl  = v(xdut.vls)        - v(rfcm)
+* IF common-mode reference: dVBE cell and the chain's diodes
+let qfa  = v(xdut.xifcm.q1)
+let qfa2 = v(xdut.xifcm.q2)   - v(xdut.xifcm.q1)
+let qfb  = v(xdut.xifcm.cb)   - v(xdut.xifcm.eb)
+let qfc  = v(vcc)             - v(xdut.xifcm.u)

@@ -19,7 +19,11 @@ let a2 = q2*act
 let a3 = q3*act
 let a4 = q4*act
 let acl = qcl*act
-wrdata vce_tran_active.dat a5p a5n a7p a7n arep a11 a12 a13 a14 al1n al1p al2n al2p a9 a10 a1 a2 a3 a4 acl
+let afa = qfa*act
+let afa2 = qfa2*act
+let afb = qfb*act
+let afc = qfc*act
+wrdata vce_tran_active.dat a5p a5n a7p a7n arep a11 a12 a13 a14 al1n al1p al2n al2p a9 a10 a1 a2 a3 a4 acl afa afa2 afb afc
 let p5p = q5p*pd
 let p5n = q5n*pd
 let p7p = q7p*pd
@@ -40,4 +44,8 @@ let p2 = q2*pd
 let p3 = q3*pd
 let p4 = q4*pd
 let pcl = qcl*pd
-wrdata vce_tran_pd.dat p5p p5n p7p p7n prep p11 p12 p13 p14 pl1n pl1p pl2n pl2p p9 p10 p1 p2 p3 p4 pcl
+let pfa = qfa*pd
+let pfa2 = qfa2*pd
+let pfb = qfb*pd
+let pfc = qfc*pd
+wrdata vce_tran_pd.dat p5p p5n p7p p7n prep p11 p12 p13 p14 pl1n pl1p pl2n pl2p p9 p10 p1 p2 p3 p4 pcl pfa pfa2 pfb pfc

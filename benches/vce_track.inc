@@ -45,4 +45,12 @@ let vce_now = vecmax(abs(q4))
 let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
 let vce_now = vecmax(abs(qcl))
 let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
+let vce_now = vecmax(abs(qfa))
+let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
+let vce_now = vecmax(abs(qfa2))
+let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
+let vce_now = vecmax(abs(qfb))
+let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
+let vce_now = vecmax(abs(qfc))
+let vce_seen = (vce_seen + vce_now + abs(vce_seen - vce_now))/2
 set vce_max = "$&vce_seen"

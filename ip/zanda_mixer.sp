@@ -20,7 +20,8 @@ XLt0  trim0  trimh0  vcc  vcc vdd12 vss zm_lvlup
 Xctl  tmr enh tmh vcc vss zm_ctl
 
 * bias; the follower sinks sit on ifp/ifn and the replica sink on rfcm
-Xbias iref enh tmh tail emid t1 t2 ifp ifn tcmp rfcm itrim vcasq vbp vcc vss zm_bias
+Xbias iref enh tmh tail emid t1 t2 ifp ifn tcmp rfcm itrim icm tcm vcasq vbp vcc vss
++ zm_bias
 
 * signal path: the drawn core between its schematic neighbours
 Xrfcm rfp rfn rfcm vls enh vcc vss zm_rfcm
@@ -29,6 +30,7 @@ Xcore rfp rfn dxp dxn emid vls xp xn tail loqp loqn qp qn ifnp ifnn vcc vss zm_c
 Xcasc qp qn ifnp ifnn vcasq vbp vcc vss zm_casc
 Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
 Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
+Xifcm ifnp ifnn ifcm ifcm vbp icm tcm enh vcc vss zm_ifcm
 Xpdc  tail emid qp qn rfcm enh vcc vss zm_pdc
 
 * test-mode window comparator

@@ -1,12 +1,12 @@
 *-------------------------------------------------------------------------------
 * zm_bias.sp  rsil-referenced bias, gate lines and power-down
 *-------------------------------------------------------------------------------
-* Every output current but the bleed gate's is iref*R_rppd/R_rsil times a ratio, so a
-* drop across rsil carried by it is flat; the bleed gate (below) and the trim reference
-* take part or all of theirs from a direct copy of iref. Sinks are 10u/0.5u units of 62.5 uA at tt.
+* Every output current is iref*R_rppd/R_rsil times a ratio, so a drop across rsil
+* carried by it is flat, but for the trim reference and the IF loop's reference, which
+* are direct copies of iref. Sinks are 10u/0.5u units of 62.5 uA at tt.
 * iref is opened in power-down.
-.subckt zm_bias iref enh tmh tail emid t1 t2 tbp tbn tcmp trep itrim vcasq vbp
-+ vcc vss
+.subckt zm_bias iref enh tmh tail emid t1 t2 tbp tbn tcmp trep itrim icm tcm vcasq
++ vbp vcc vss
 
 * control complements
 XMIe  enb  enh  vcc  vcc  sg13_hv_pmos w=2u   l=0.45u
@@ -84,33 +84,19 @@ XMgc2  gcmp tmb vss  vss  sg13_hv_nmos w=2u   l=0.45u
 XMtcmp tcmp gcmp vss vss  sg13_hv_nmos w=50u  l=0.5u ng=5
 Cw5   gcmp vss  10f
 
-* bleed gate: three currents into four PMOS units; the bleed devices are 32 units (Vov
-* ~0.2 V). The IF nodes' drop below vcc rose 0.11 V from 3.0 to 3.6 V (the tail sinks'
-* VDS, 0.31 against 0.74 V) and 0.12 V from -40 to 85 C with a bleed of rsil-referenced
-* units alone, so the top of the swing had no room at 3.0 V, -40 C while the followers'
-* VCE reached 1.48 V at 3.6 V, 85 C (design notes 74, 75). The three parts:
-* - a unit of the ng line (rsil-referenced, as before), now a fifth of it;
-* - (vcc - VSG - VGS)/R through rppd and an NMOS diode: grows with the supply;
-* - a direct copy of iref (as the trim reference): I*RL follows rsil, +0.31 %/K, so it
-*   lifts the IF nodes more at 85 C than at -40 C.
-* IF drop at the operating point (ss, mid code) against the first bleed: 0.821 against
-* 0.762 V at -40 C, 3.0 V; 0.930 against 0.875 V at -40 C, 3.6 V; 0.984 against 0.991 V
-* at 85 C, 3.6 V; 0.892 against 0.880 V at 85 C, 3.0 V; ff, -40 C, 3.6 V: 0.805 against
-* 0.766 V. Both parts that iref and vcc feed open in power-down.
-XMvb1  vbp  ng   vss vss  sg13_hv_nmos w=1.88u l=0.5u
-XRvs   vbp  vbd  vss      rppd w=1u l=266u
-XMvbd  vbd  vbd  vbr vss  sg13_hv_nmos w=10u  l=0.5u
-XMvbw  vbr  enh  vss vss  sg13_hv_nmos w=4u   l=0.45u
-XMvbx  vbp  enh  vb1 vss  sg13_hv_nmos w=4u   l=0.45u
-XMvbi  vb1  nref svb vss  sg13_hv_nmos w=11.28u l=1u
-XRvb   svb  vss  vss      rppd w=1u l=67u
-XMvb2  vbp  vbp  vcc vcc  sg13_hv_pmos w=40u  l=0.5u ng=4
-XMvbs  vbp  enh  vcc vcc  sg13_hv_pmos w=4u   l=0.45u
+* bleed gate: driven by the IF common-mode loop (zm_ifcm). Held at vss in power-down,
+* so the bleed wakes fully on and the IF nodes come down to their level from vcc as the
+* loop lifts the gate; from vcc the bleed lagged the quad and the IF nodes fell 0.6 V
+* below their level on wake (follower VCE 1.466 V at ss, 3.6 V, 85 C).
+XMvbs  vbp  enb  vss vss  sg13_hv_nmos w=4u   l=0.45u
 Cw6   vbp  vss  20f
-Cw10  vbd  vss  10f
-Cw11  vbr  vss  5f
-Cw12  vb1  vss  5f
-Cw13  svb  vss  5f
+
+* IF common-mode loop: its reference's start (a direct copy of iref, 40 uA) and its
+* amplifier's tail (8 units, 0.5 mA: the bleed gates slew about 2 V on wake)
+XM4    it4  nref st4 vss  sg13_hv_nmos w=16u  l=1u  ng=4
+XR4    st4  vss  vss      rppd w=1u l=47.25u
+XM4s   icm  enh  it4 vss  sg13_hv_nmos w=8u   l=0.45u ng=2
+XMtcm  tcm  ng   vss vss  sg13_hv_nmos w=80u  l=0.5u ng=8
 
 * cascode gate: flat drop of 0.25 mA across rsil
 XMch   hc   enbc vcc vcc  sg13_hv_pmos w=40u  l=0.45u ng=4

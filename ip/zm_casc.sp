@@ -7,8 +7,9 @@
 XMcp  ifnp vcasq qp  vss  sg13_hv_nmos w=200u l=0.5u ng=20
 XMcn  ifnn vcasq qn  vss  sg13_hv_nmos w=200u l=0.5u ng=20
 
-* bleed: about 0.5 mA a side (32 units on the zm_bias vbp line, whose current grows with
-* the supply and with temperature; low Vov for the 0.35 V of room)
+* bleed: its gate vbp is driven by the IF common-mode loop (zm_ifcm), which sets the IF
+* nodes at vcc - 0.85 V; about 0.7 mA a side at tt, 0.4-1.0 mA over the corners and
+* iref's tolerance. Wide for a low Vov: 0.33 V of VSD is left at the top of the swing.
 XMbp  ifnp vbp  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=32
 XMbn  ifnn vbp  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=32
 
