@@ -25,6 +25,7 @@ doc/datasheet.md; what is not met is listed in signoff/pending.
       |        zm_trim (R_t, 6-bit DAC)   zm_lolim <-- lop,lon  zm_casc     zm_ifbuf --> ifp,ifn --> 2k || 2p
     rfcm <-- zm_rfcm (diode top vls, replica, RF bias)                                |
     iref, en --> zm_bias (currents ~ iref R_rppd / R_rsil, gate lines)   zm_wcomp <--+--> above, below
+    zm_ifcm: IF common mode (ifnp, ifnn) held at vcc - 0.85 V through the bleed gates of zm_casc
     zm_pdc: power-down levels of tail, emid, qp, qn        zm_ctl: tm acts only with en
     en, tm, pol, strobe, trim5..trim0 (1.2 V) --> zm_lvlup (x10) --> vcc-level controls
 
@@ -36,6 +37,7 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 | ip/zm_rfcm.sp | diode-top drop, its wait for rfcm on wake, rfcm replica, RF input bias |
 | ip/zm_trim.sp | R_t in series with the lower-pair bases and the six-bit offset DAC |
 | ip/zm_casc.sp | HV cascodes, bleed and the IF filter capacitor |
+| ip/zm_ifcm.sp | IF common-mode loop: a flat drop below vcc (VBE plus PTAT, scaled by a resistor ratio) and the error amplifier on the bleed gates |
 | ip/zm_lolim.sp | two-stage CML LO limiter with test-mode steering and ordered wake |
 | ip/zm_bias.sp | rsil-referenced bias, gate lines, cascode-gate ramp, power-down switches |
 | ip/zm_pdc.sp | power-down levels of the core's emitter and collector nets |

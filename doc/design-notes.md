@@ -566,3 +566,62 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
 91. **The floor of a transistor two-tone near -62 dBc at +-1 MHz did not appear in this
     deck.** A single tone leaves products at +-1 MHz below -84 dBc, and the two-tone IM3
     falls 2.90 dB/dB from -12.2 to -18.2 dBm (-68.5 dBc there).
+
+## 11. The IF level
+
+92. **The IF level followed the passives, the supply and iref (vce_active 1.497 V at ss,
+    3.6 V, -40 C; 1.540 V with iref 5 % high; dclin 1.957 % at rbcs_ss_cold; review G1).**
+    The IF nodes sat at vcc - RL (I_quad - I_bleed): I_quad follows iref R_rppd / R_rsil,
+    RL is rsil and the bleed of note 75 followed the supply, so the level moved with all
+    three, and the test-mode swing was squeezed between the followers' VCE below and the
+    top of the swing above (notes 74, 83, 86). The budget of the window: a follower's VCE
+    is vcc - V(IF node) within a few mV, so over the test sweep it spans D - S to D + S,
+    with D the IF nodes' drop below vcc and S the per-side swing at +-200 mV (G_DC 0.1 V:
+    0.46 to 0.55 V over the corners, up to 0.56 V at the crossings). The top needs about
+    0.3 V (the follower's quasi-saturation and the bleed's VSD, note 74) and the bottom
+    1.40 V as the design target, so D must sit within 0.85 +- 0.01 V for the widest swing
+    and within 0.85 +- 0.05 V for S = 0.5 V: every term of the level must be small.
+    Chosen: a common-mode loop through the bleed (ip/zm_ifcm.sp) against a drop
+    D = k (VBE + (R_D/R_E) VT ln 16), a VBE and a PTAT term whose slopes cancel, scaled by
+    a resistor ratio; every resistor of it is rppd and only their ratios count, vcc
+    enters nowhere, and iref only sets the dVBE cell's currents (VT ln(1.05), 3 mV of D at
+    the tolerance's end). A bleed referenced open-loop to a fixed drop was not chosen:
+    the bleed needed is I_quad - D/RL, 0.4 to 1.0 mA over the corners and the tolerance,
+    so it would need copies of the quad current and of D/RL, and the tail sinks' current
+    moves with their VDS (note 74), which only a loop on the node itself removes. The
+    bootstrapped collector of the plan was not built: an HV NMOS cascode above a follower
+    needs its gate above the IF node, and its VGS at 2 mA with the body at vss reads 1.14
+    to 1.24 V (tt, source at 1.8 to 2.4 V, device sweep), more than the follower's VBE, so
+    the follower would saturate at the top of the swing; a collector fed from a PMOS
+    source costs about 2.5 mA a side against 2.7 mA of margin to the active-current
+    limit. Operating points over tt, ss, ff and the passives against devices, -40 to
+    85 C, with the tester's DC (exploration decks, schematic with the core extracted):
+    D 0.82 to 0.85 V, within 5 mV over temperature at each process, the loop's own
+    offset within 2 mV.
+93. **The IF nodes fell 0.6 V below their level on wake (vce, ss, 3.6 V, 85 C: follower
+    1.466 V at 28 ns; first cut of note 92).** The bleed gates were held at vcc in
+    power-down, so the bleed started off and came up only once the reference's tap and
+    the amplifier had slewed, about 10 ns after the quad's current: the IF nodes first
+    fell by RL I_quad. Three steps: the tap (30 kohm of Thevenin resistance) lagged the
+    chain by about 10 ns, so the reference's currents were doubled and its divider
+    halved (16 kohm); a compensated divider (capacitors in the resistors' ratio) tried
+    first made the tap overshoot by 80 mV and relax over 50 ns (the bleed gates' Miller
+    charge on the amplifier's input), and was removed; the amplifier's tail went from
+    0.25 to 0.5 mA. With the gates still held at vcc the dip stayed (1.458 V at 85 C and
+    1.451 V with iref 5 % high at -40 C, vce at ss, 3.6 V), so the gates are now held at
+    vss in power-down: the bleed wakes fully on, the IF nodes stay near vcc until the
+    loop lifts the gates, and come down to their level from above. vce_active 1.376 V
+    (ss, -40 C) and 1.309 V (ss, 85 C), 1.371 / 1.382 V with iref 5 % low / high (vce,
+    ss, 3.6 V, schematic); wake 46.8 ns at ss_hot (was 26.6 ns).
+94. **A systematic offset of 20 to 40 mV in the loop's amplifier (operating points, ff
+    against ss).** The PMOS mirror (20u/1u) ran at a VSD near 1.2 V on its diode against
+    the bleed's VSG of 0.86 V on its output, and the current mismatch over the
+    degenerated pair's 0.3 mS moved with the MOS corner. Fix: the mirror is 12 of the
+    bleed's own 10u/0.5u units at about the bleed's current a unit, so both sides sit at
+    the same VSD: offset within 2 mV at every process and temperature.
+95. **717 uA in power-down (ipd, ff_cold, 85 C, 3.6 V; note 93's gate hold).** With the
+    bleed gates held at vss and both of the amplifier's inputs at vcc (the IF nodes and
+    the reference's tap rest there), the pair conducted from the mirror's diode through
+    both degeneration resistors and the output device, backwards, into the hold. Fix: an
+    NMOS switch on en between the pair's output device and the bleed gates, so the pair
+    has no path in power-down: 0.072 uA (operating point of ipd's state, ff, 85 C, 3.6 V).
