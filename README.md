@@ -10,6 +10,13 @@ lecture "BJT and MOS Analog Multiplier", sections "tanh^-1 circuit" and "Complet
 Multiplier"). A DC test mode holds the LO static at either polarity, so that a production
 tester screens the gain with DC on the RF pins and an on-chip window comparator.
 
+The IF nodes are held at vcc - 0.85 V by a common-mode loop through the bleed (zm_ifcm).
+Its reference is a VBE plus a PTAT term from a dVBE cell, scaled by a ratio of rppd
+resistors, so the level follows neither the passives' corner, the supply nor iref's
+value (100 uA +- 5 %), and the test-mode swing of +-0.5 V a side keeps its room at both
+ends: the IF followers' VCE stays under 1.40 V at the bottom and 0.33 V is left at the
+top.
+
 The tanh^-1 cell, lower pair, quad and loads (zm_core) are drawn by a KLayout script,
 clean in DRC and LVS, and every bench of the whole mixer simulates that core extracted.
 A real-number SystemVerilog model (model/zanda_mixer.sv) takes its parameters from block

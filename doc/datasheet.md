@@ -33,8 +33,8 @@ limits are the specification's; what is not met stands in signoff/pending.
 | rfp, rfn | in | around rfcm, +-200 mV differential in test mode | RF in, DC-coupled; biased from rfcm through 2.6 kohm rppd each |
 | rfcm | out | about 1.6 V at tt | RF common mode (xp + 0.25 V) for a DC-coupled driver and the tester |
 | lop, lon | in | 0.4 V differential peak from 2 x 50 ohm | LO in, AC-coupled (2 pF in the benches), biased inside at vcc - 1.49 V |
-| ifp, ifn | out | common mode about 1.6 V at tt | IF out into 2 kohm in parallel with 2 pF across the pair |
-| iref | in | 100 uA pushed in, compliance to at least 2.3 V | bias reference; opened while en is low (leakage only, the pin rises to its source's compliance) |
+| ifp, ifn | out | common mode one VBE below vcc - 0.85 V (about 1.6 V at tt) | IF out into 2 kohm in parallel with 2 pF across the pair |
+| iref | in | 100 uA +- 5 % pushed in, compliance to at least 2.3 V | bias reference; opened while en is low (leakage only, the pin rises to its source's compliance) |
 | en | in | 1.2 V logic | 0 = power-down; every other control acts only with en high; en reads 0 while vdd12 is absent |
 | tm | in | 1.2 V logic | 1 = test mode: LO held static at pol, comparator powered |
 | pol | in | 1.2 V logic | static LO polarity in test mode: pol = 1 gives ifp - ifn = +G VRF |
@@ -65,7 +65,7 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
 | vcc | 3.0 to 3.6 V |
 | vdd12 | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
-| iref | 100 uA, from a current source with compliance to at least 2.3 V (the benches use a PMOS mirror on its own supply at vcc) |
+| iref | 100 uA +- 5 %, from a current source with compliance to at least 2.3 V (the benches use a PMOS mirror on its own supply at vcc); rows vce_active_iref and dc_linearity_iref hold the tolerance's ends |
 | RF | 2.45 GHz, from 50 ohm a side; -30 dBm is 10 mV differential peak |
 | LO | 2.44 GHz, 0.4 V differential peak from 50 ohm a side, AC-coupled |
 | IF load | 2 kohm in parallel with 2 pF across ifp-ifn |
@@ -79,8 +79,11 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
   near vcc, the diode tops follow rfcm down, every npn13G2 carries no more than 1.5 V
   collector-emitter (row vce_powerdown). The supply current is below 1 uA at 85 C and 3.6 V
   whatever tm, pol, strobe and trim do (row pd_current).
-- en rising: the limiter and cascodes wake in order; the IF common mode is within 10 mV of
-  its final value after the time in row wake_up (limit 100 ns). The model's common mode
+- en rising: the limiter and cascodes wake in order; the IF common-mode loop (zm_ifcm)
+  holds the IF nodes at vcc - 0.85 V through the bleed, whose gates are held at vss in
+  power-down, so the IF nodes come down to their level from vcc and never undershoot it;
+  the IF common mode is within 10 mV of its final value after the time in row wake_up
+  (limit 100 ns). The model's common mode
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
 - A board may decouple rfcm with up to 80 pF beside a 3 pF pad and a 5 pF driver input

@@ -63,10 +63,28 @@ crossing that it left open.
 | F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
 | F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
 | F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; planted tail_sink_short (7.64 dB at tt) must fail screen_mismatch | `signoff sim` of screen at tt with 10 samples (+-150 and +100 mV); `make screen-mismatch` at rbcs_ss_hot (+-200 and +100 mV levels); function at tt and ss_hot; schematic with the core extracted | met: 0 rejects in 10 samples at tt (worst margin 45.9 mV in the CI run of fbab67b; 43.7 mV in `signoff sim`) and at rbcs_ss_hot (10.6 mV, with the +-200 mV levels, not rerun under mismatch with the present ones); tail_sink_short (7.64 dB) rejected in all 10; function 0 errors |
-| crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | `make -j 6 crossings` (dclin at each crossing), schematic with the core extracted | pending: 1.957 % at rbcs_ss_cold (best attempt 1.634 %); the other crossings 0.21-0.87 % |
+| crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | `make -j 6 crossings` (dclin at each crossing), schematic with the core extracted | superseded: mended by the IF level of G1 (section 4) |
 | offset | the untrimmed IF offset read 80 mV at 3 sigma, against 30 mV a revision earlier | low | the bench's window lay in the differential settling (30-50 ns after en); moved to 100-120 ns with its drift printed (design note 80) | if_offset (stretch), offset bench | an exploration run of the offset bench to 300 ns (tt, 3 samples); the offset bench in CI | mended in the bench: settled, three samples read +4.1, -2.2 and +12.4 mV against -11.1, -32.3 and +30.0 mV in the old window; the 20-sample figure is the CI run's (stretch row, printed) |
 
-## 4. The I/Q pair plan (Q1-Q5)
+## 4. The production floor as built (G1-G8)
+
+The following table covers the review of revision 7dfd2b3 (the production floor as
+built). G1 and the crossing it left are mended in this revision; the others are listed
+in signoff/pending until their benches exist.
+
+| ID | failing case | severity | fix | shown by | last run | result |
+|---|---|---|---|---|---|---|
+| G1 | the IF level followed the passives, the supply and iref's value: vce_active 1.497 V at ss, 3.6 V, -40 C (1.540 V with iref 5 % high) while the top of the same swing missed dclin at a crossing | high | a common-mode loop (ip/zm_ifcm.sp) holds the IF nodes at vcc - D through the bleed, D = k (VBE + (R_D/R_E) VT ln 16) from rppd ratios, flat over temperature; the bleed gates are held at vss in power-down so the IF nodes wake from above (design notes 92-95); iref's tolerance, +-5 %, in the datasheet | vce_active, vce_active_iref (iref 5 % low and high at ss, 3.6 V, -40 C), dc_linearity_iref (ss_hot), ifcm_phase_margin (benches/ifcm_loop.sp), wake, wake_up_rfcm_load, pd_current | RUN_G1 | RESULT_G1 |
+| crossing | dclin 1.957 % at best-case passives with slow devices, 3.0 V, -40 C (the top of the IF swing) | medium | the IF level of G1: at +200 mV the rising IF node now stops 0.35 V below vcc there | dclin, vce_trim, gain, tmgain and wake at the six crossings (`make crossings`, doc/crossings.md) | RUN_X | RESULT_X |
+| G2 | 3 pF on iref delays the sinks on wake (103.2 ns at tt) and, after a long power-down, its charge lands on nref (138.1 ns) | high | not built yet | vce and wake with a realistic capacitance on iref | none | pending (signoff/pending, review-G2) |
+| G3 | a reference on a rail above vcc conducts through the switch's PMOS half in power-down (28.3 uA) | high | not built yet | ipd with the reference above vcc and with vcc absent | none | pending (review-G3) |
+| G4 | the screen's lower edge does not cover the part's own gain drift to its worst operating condition (0.30 dB at tt) | medium | not built yet | gain at each corner's process at 27 C, 3.3 V against its worst condition | none | pending (review-G4) |
+| G5 | the comparator misses its block bench at worst-case passives, fast devices, 3.0 V, -40 C | medium | not traced yet | blk_wcomp at every corner and crossing | `make crossings` of revision 7dfd2b3 | pending (crossings-wcomp) |
+| G6 | five crossing runs of the last record gave no figure | medium | this revision's crossings are run with a figure for dclin, vce_trim, gain, tmgain and wake; the other benches are not rerun yet | doc/crossings.md | RUN_X | pending for the other benches (review-G6) |
+| G7 | CI took 64 minutes against 45 budgeted | medium | not built yet | the CI wall time and per-bench times in the README | the CI run of README section 5 | pending (review-G7) |
+| G8 | the RF input's common-mode range is not stated; the test-mode gain moves -0.35/+0.44 dB with the driver 100 mV off rfcm at ss_cold | medium | not built yet | gain, dclin and vce with the driver's level at the range's ends | none | pending (review-G8) |
+
+## 5. The I/Q pair plan (Q1-Q5)
 
 The I/Q pair (architecture.md, section 4) is not built yet, so no bench shows these
 findings; each stands in signoff/pending under zanda_mixer_iq.
