@@ -72,12 +72,24 @@ let tdb = db(h)
 * T = -h is real and positive at low frequency, so its continuous phase starts at 0
 let tph = cph(-h)*180/pi
 meas ac t0_db find tdb at=1e4
-meas ac f_unity find frequency when tdb=0 cross=1
-meas ac ph_unity find tph when tdb=0 cross=1
-let pm = 180 + ph_unity
-let f_mhz = f_unity/1e6
 echo "ifcm_dc_gain_db = $&t0_db"
-echo "ifcm_unity_mhz = $&f_mhz"
-echo "ifcm_pm_deg = $&pm"
+
+* a margin only for negative feedback at DC (T real and positive there); a positive
+* one has none, and a crossover exists only where the loop has gain
+let tre = real(-h)
+meas ac t0_re find tre at=1e4
+if t0_re le 0
+  echo "ifcm_pm_deg = 0"
+end
+if t0_re gt 0
+  if t0_db gt 0
+    meas ac f_unity find frequency when tdb=0 cross=1
+    meas ac ph_unity find tph when tdb=0 cross=1
+    let pm = 180 + ph_unity
+    let f_mhz = f_unity/1e6
+    echo "ifcm_unity_mhz = $&f_mhz"
+    echo "ifcm_pm_deg = $&pm"
+  end
+end
 .endc
 .end

@@ -597,7 +597,7 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     limit. Operating points over tt, ss, ff and the passives against devices, -40 to
     85 C, with the tester's DC (exploration decks, schematic with the core extracted):
     D 0.82 to 0.85 V, within 5 mV over temperature at each process, the loop's own
-    offset within 2 mV.
+    offset within 2 mV. Note 96 gives D a slope.
 93. **The IF nodes fell 0.6 V below their level on wake (vce, ss, 3.6 V, 85 C: follower
     1.466 V at 28 ns; first cut of note 92).** The bleed gates were held at vcc in
     power-down, so the bleed started off and came up only once the reference's tap and
@@ -625,3 +625,17 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     both degeneration resistors and the output device, backwards, into the hold. Fix: an
     NMOS switch on en between the pair's output device and the bleed gates, so the pair
     has no path in power-down: 0.072 uA (operating point of ipd's state, ff, 85 C, 3.6 V).
+96. **dclin 0.994 % at worst-case passives, fast devices, 3.0 V, 85 C (1.036 % with iref
+    5 % high), against 0.609 % before the loop (dclin at rwcs_ff_hot, `make crossings`
+    beside a CI run; ss_hot 0.771 %, was 0.581 %).** With D flat, the hot corners lost the
+    top-of-swing room that the old bleed gave them by rising with temperature (note 75):
+    the IF nodes stopped 0.32 V below vcc at +208 mV, and the follower's quasi-saturation
+    costs more linearity hot. The bottom has room there, since the swing is smaller hot
+    (G_DC 4.6 to 4.9 against 5.0 to 5.5 cold). Fix: R_D/R_E from 5.8 to 9.7, so the
+    chain's drop rises with temperature, and k re-centred: D rises 0.5 mV/K, 0.82 to
+    0.89 V from -40 to 85 C at tt (0.84 to 0.91 V at ss, 3.6 V). dclin 0.738 % at
+    rwcs_ff_hot (0.709 / 0.781 % at iref 5 % low / high), 0.605 % at ss_hot (0.542 /
+    0.740 %), 0.406 % at rbcs_ss_cold; vce_active 1.371 V (ss, -40 C) and 1.367 V
+    (ss, 85 C), 1.364 / 1.377 V at iref 5 % low / high; all `signoff sim`, schematic
+    view, no mismatch. At iref 5 % high the hot corners' limit is now the converter's
+    mid-tail sink (0.28 V of room at ss_hot), which follows iref R_rppd, not the IF level.
