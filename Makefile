@@ -102,6 +102,8 @@ screen-mismatch: layout cosim
 # its own under build/crossings; every log is kept, failures too
 CROSSINGS ?= ss_cold_hv ff_hot_lv rwcs_ff_cold rwcs_ff_hot rbcs_ss_cold rbcs_ss_hot
 CROSS_BENCHES ?= blk_lvlup blk_lolim blk_wcomp bias trim wake gain tmgain dclin vce_trim function screen
+# CROSS_AT=iref_scale=1 keeps rows held at iref's tolerance ends to the nominal reference
+CROSS_AT ?=
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	@cat build/crossings/failed.txt 2>/dev/null || echo "no bench failed at the crossings"
 
@@ -109,6 +111,7 @@ crossing-%: layout cosim
 	mkdir -p build/crossings
 	for b in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $* --samples 0 -j 1 \
+	    $(if $(CROSS_AT),--at $(CROSS_AT)) \
 	    --out build/crossings/$*.$$b > build/crossings/$$b.$*.log 2>&1 \
 	    || echo "failed: $$b at $*" >> build/crossings/failed.txt; \
 	  tail -n 3 build/crossings/$$b.$*.log; done

@@ -178,6 +178,7 @@ caught; in the CI run of fbab67b every one was.
 | seq_strobe_early | logic | the settle count's end compared one high: strobe a cycle early | seq_bench | zanda_mixer.toml |
 | seq_hold_pol_fixed | logic | the hold mode keeps pol at 1 whatever hold_pol says | seq_bench | zanda_mixer.toml |
 | tail_sink_short | circuit | the lower pair's tail sink at 48 units for 64 (7.64 dB at tt) | screen_mismatch | zanda_mixer.toml |
+| ifcm_inputs_swapped | circuit | the IF loop's error amplifier with its inputs exchanged (positive feedback) | ifcm_phase_margin | zanda_mixer.toml |
 
 ## 3. Pins
 

@@ -639,3 +639,30 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     (ss, 85 C), 1.364 / 1.377 V at iref 5 % low / high; all `signoff sim`, schematic
     view, no mismatch. At iref 5 % high the hot corners' limit is now the converter's
     mid-tail sink (0.28 V of room at ss_hot), which follows iref R_rppd, not the IF level.
+97. **vce_active 1.421 V at ff_cold, -40 C, 3.6 V: over the 1.40 V design target, within
+    the 1.5 V limit (vce, CI run of this revision).** Not the IF level: the peak is
+    limiter stage 2 at 15.1 ns, 5 ns after en, when its tops come up before its sinks
+    have reached their current. The revision before the IF loop gives 1.417 V on the same
+    edge in the same deck (exploration transient, ff, -40 C, 3.6 V, schematic with the
+    core extracted), and shrinking the loop's copy on nref moved it by 1.5 mV only. The
+    IF followers read 1.355 V there. Listed as a miss of the target; the same edge is
+    the one that a charged or empty iref pin delays (review G2), and it is mended there.
+98. **dc_linearity_held_cold 1.215 % (tt, sample 4 of 10, four samples over 1 %) with the
+    slope of note 96 (CI run of commit 35c9e47).** At -40 C D was 0.82 V (tt), and a
+    code found at 27 C leaves an offset at -40 C that lifts one side's swing into the
+    top-of-swing knee. Fix: the slope halved and D raised at the cold end, R_D/R_E 6.9,
+    k 0.72: D 0.85 V at -40 C and 0.87 V at 85 C (tt), 0.86 / 0.89 V at ss, 3.6 V
+    (operating points). The same run's function bench at ff_cold gave no figure: one
+    step of 41 ps under the tone, past the post script's 10 points a period; the deck
+    now limits the step to 40 ps.
+99. **The trim search's DC operating points at 85 C, 3.6 V fail to converge in some
+    states (vce_trim at ff_cold and in 4 of 10 tt samples: no figure after signoff's
+    30-minute time-out; one sample walked to code 14 and read 1.528 V; CI run of commit
+    35c9e47).** Reproduced in a single DC point at trim code 16 (ff, 85 C, 3.6 V): gmin
+    stepping, source stepping and the transient operating point all fail with the IF
+    loop, while the revision before it converges in the same deck. Not cured by opening
+    the loop (the amplifier's input tied to the tap), by switching off the amplifier's
+    tail or the reference's current, by holding the bleed gates at vcc in power-down
+    instead of vss, by a leaker diode on the bleed gates, or by ngspice's iteration and
+    stepping options (itl1, gminsteps, srcsteps, rshunt, gmin); a weaker gate hold
+    (1u/10u) cured one sample and not the others. Not traced further in this revision.
