@@ -56,6 +56,29 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ## 2. Results
 
+### This revision: the IF common-mode loop
+
+The IF level is now held by zm_ifcm (design notes 92-99). The clean-clone CI run of
+commit 35c9e47 (the loop with the drop of design note 96; spec stage 31 of 37 items, 4704 s
+beside other runs) gave, at the four corners, schematic with the drawn core extracted:
+conversion gain 9.07 dB worst (ss_hot; tt 9.51 dB), dclin 0.605 % worst (ss_hot; 0.874 %
+worst of 10 samples at tt), switching factor -0.370 to -0.255 dB, wake 39.6-47.2 ns,
+active current 14.95 mA, power-down current 0.084 uA, vce_active 1.421 V worst (limiter stage 2 on wake at ff_cold, -40 C,
+design note 97; the IF followers 1.355-1.375 V), screen_mismatch 0 rejects, function 0
+errors at tt, ss_cold and ss_hot. It failed six items: function at ff_cold gave no figure
+(one 41 ps step under the tone), dc_linearity_held_cold read 1.215 % (tt, sample 4), and
+the four vce_trim rows gave no figure at ff_cold, 85 C and in 4 of 10 samples at tt, 85 C (the trim
+search's DC operating points at 85 C do not converge, design note 99). The revision after
+it (design note 98) raises the drop at -40 C and limits the function bench's step; the
+convergence of note 99 is not mended, so vce_trim's rows are expected to miss again, and
+this revision is not signed off. With 80 pF on rfcm the wake took 46.9 ns at tt (97.1 ns
+before; `signoff sim` of wake_rfcm, schematic view, the drop of note 93). The IF loop's
+own figures: phase margin 74-80 degrees at a crossover of 55-65 MHz and DC loop gain
+33-37 dB at the four corners, supply 0.66-0.90 mA (the ifcm_loop deck in exploration
+runs at each corner; `signoff sim` at ss_hot, schematic view: 74.4 degrees).
+
+### The previous revision
+
 Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in the
 clean-clone CI run of commit fbab67b (section 5), read from its runs' logs: the named
 bench at the four corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_cold

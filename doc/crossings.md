@@ -14,7 +14,24 @@ drawn core extracted). The corners are listed in the following table.
 | rbcs_ss_cold | ss, HBT wcs | bcs | 3.0 V | -40 C |
 | rbcs_ss_hot | ss, HBT wcs | bcs | 3.0 V | 85 C |
 
-## 1. Results of this revision
+## 1. The IF common-mode loop
+
+With the IF level held by zm_ifcm (design notes 92-99), dclin was run at two crossings
+with `signoff sim benches/crossings.toml dclin`, no mismatch, schematic view, with the
+drop of design note 96 (the revision before note 98), and at iref 5 % low and high beside
+the nominal reference. The limit is the specification's 1 %.
+
+| crossing | dclin | iref 5 % low | iref 5 % high | DC gain | IF nodes' top below vcc |
+|---|---|---|---|---|---|
+| rbcs_ss_cold | 0.406 % | 0.455 % | 0.380 % | 4.82 | 0.300 V |
+| rwcs_ff_hot | 0.738 % | 0.709 % | 0.781 % | 4.86 | 0.363 V |
+
+The rest of the record (vce_trim, gain, tmgain and wake at the six crossings, and the
+other benches) was not rerun for this revision: a `make crossings` started beside the CI
+run was stopped before it gave figures, so the tables below are of revision 7dfd2b3,
+before the loop, and signoff/pending keeps the row crossings.
+
+## 2. Results of revision 7dfd2b3
 
 The figures below come from one run of `make -j 6 crossings` on the circuit as built now
 (the two-phase trim search, the switched reference fed from a PMOS mirror, the screen
@@ -62,7 +79,7 @@ V/R reference 0.502).
 | rbcs_ss_cold | 0.837 | 0.714 | 0.148 | 0.426 | 100.08 uA |
 | rbcs_ss_hot | 0.960 | 0.784 | 0.172 | 0.465 | 100.09 uA |
 
-## 2. What misses
+## 3. What misses (revision 7dfd2b3)
 
 - dclin at rbcs_ss_cold, 1.957 %: the rising IF node reaches vcc - 0.21 V at +200 mV,
   the top-of-swing limit of design notes 74 and 75; three attempts are recorded in design
@@ -73,7 +90,7 @@ V/R reference 0.502).
   its offset or decision there exceeds the screen's 10 mV comparator guard. Not traced;
   listed in signoff/pending (crossings-wcomp).
 
-## 3. Earlier revisions
+## 4. Earlier revisions
 
 ### Results of the first revision
 

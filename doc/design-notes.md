@@ -665,4 +665,12 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     tail or the reference's current, by holding the bleed gates at vcc in power-down
     instead of vss, by a leaker diode on the bleed gates, or by ngspice's iteration and
     stepping options (itl1, gminsteps, srcsteps, rshunt, gmin); a weaker gate hold
-    (1u/10u) cured one sample and not the others. Not traced further in this revision.
+    (1u/10u) cured one sample and not the others. With D as in note 98, the same point
+    converges at ff and in samples 4 and 6, not in samples 1 and 8. In sample 1, the old
+    open-loop bleed gate (its diode-loaded line of note 75) in place of the loop's
+    output converges, with the rest of the loop's block in place, while the loop opened
+    at its input does not: the culprit is the bleed gate line driven only by the
+    amplifier's high-impedance output. A direction, not built: keep a diode-loaded line
+    for the bulk of the bleed and let the loop steer a share of it (the DC loop gain is
+    then about gm_amp RL times the bleed's ratio to the diode; a diode at a fiftieth of
+    the bleed keeps about 20 dB).
