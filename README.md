@@ -276,15 +276,16 @@ everything that failed is on the list signoff/pending.
     make screen-mismatch  # the screen under 10 samples at tt and at rbcs_ss_hot, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. The clean-clone
-run of this revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
+CI runs of this revision are described in section 2 (not signed off). The clean-clone
+run of the previous revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
 niced crossing runs and, for its first minutes, two runs of the model bench's exploration,
 so its wall time is no clean measure. It exited 0 after 4022 s (67 minutes): 215 pytest
 tests passed, core.toml and zanda_mixer.toml each ended in SIGNOFF PASS (spec 33 of 33
-items in 2842 s, faults 7 of 7 caught in 1148 s), and every row is met (section 2). The revision before this one took 41 minutes (2483 s, commit 7839387); this
-one adds the vce_trim, screen and wake_rfcm benches and a longer offset run to the spec
+items in 2842 s, faults 7 of 7 caught in 1148 s), and every row was met. The revision
+before it took 41 minutes (2483 s, commit 7839387); fbab67b added the vce_trim, screen and wake_rfcm benches and a longer offset run to the spec
 stage, two new faults (seq_hold_pol_fixed, and tail_sink_short at ten samples) and the two
-model faults at tt alone, and it is over the 45 minutes budgeted for it, even allowing for
-the runs beside it.
+model faults at tt alone, and it was over the 45 minutes budgeted for it, even allowing
+for the runs beside it.
 
 The specification also asks that two of the kit's layout rules be measured in a script of
 the project's own: the substrate-tie distance of an N+ area outside a well (LU.b) and the
