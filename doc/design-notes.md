@@ -678,7 +678,7 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     74 degrees at 103 MHz (tt), the level within 20 mV of the tap; the DC point then
     converges at ff and in samples 1 and 4 but still not in samples 6 and 8. The trim
     search (benches/trim_search.inc) resets the circuit before every trial, so each trial's
-    DC point starts from nothing; the first trial converges in every failing run. Setting
-    the codes through the trim sources without a reset would start each trial from the one
-    before it, a bench-side direction not tried here, to be weighed against the circuit's
-    own cause above.
+    DC point starts from nothing. Starting code 16 from code 32's point (the codes set
+    through the trim sources, no reset) converges in sample 6, but in samples 1 and 8 the
+    mid code's own point fails as well (single DC points, tt, 85 C, 3.6 V), so a
+    continuation alone does not serve; the circuit's cause above is the one to mend.
