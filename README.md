@@ -69,9 +69,12 @@ errors at tt, ss_cold and ss_hot. It failed six items: function at ff_cold gave 
 (one 41 ps step under the tone), dc_linearity_held_cold read 1.215 % (tt, sample 4), and
 the four vce_trim rows gave no figure at ff_cold, 85 C and in 4 of 10 samples at tt, 85 C (the trim
 search's DC operating points at 85 C do not converge, design note 99). The revision after
-it (design note 98) raises the drop at -40 C and limits the function bench's step; the
-convergence of note 99 is not mended, so vce_trim's rows are expected to miss again, and
-this revision is not signed off. With 80 pF on rfcm the wake took 46.9 ns at tt (97.1 ns
+it (design note 98) raises the drop at -40 C and limits the function bench's step. Its own
+clean-clone CI run (commit ddefd40, incomplete when this was written) gave function 0
+errors at all four corners, dc_linearity_held_cold 0.885 % and held_hot 0.932 % (worst of
+10), and vce_trim 1.09-1.23 V at every corner and in 8 of 10 samples; in samples 1 and 8
+the trim search's DC points at 85 C still do not converge (design note 99), so this
+revision is not signed off. With 80 pF on rfcm the wake took 46.9 ns at tt (97.1 ns
 before; `signoff sim` of wake_rfcm, schematic view, the drop of note 93). The IF loop's
 own figures: phase margin 74-80 degrees at a crossover of 55-65 MHz and DC loop gain
 33-37 dB at the four corners, supply 0.66-0.90 mA (the ifcm_loop deck in exploration

@@ -654,7 +654,9 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     k 0.72: D 0.85 V at -40 C and 0.87 V at 85 C (tt), 0.86 / 0.89 V at ss, 3.6 V
     (operating points). The same run's function bench at ff_cold gave no figure: one
     step of 41 ps under the tone, past the post script's 10 points a period; the deck
-    now limits the step to 40 ps.
+    now limits the step to 40 ps. The clean-clone CI run of commit ddefd40 (incomplete
+    when this was written): dc_linearity_held_cold 0.885 % and held_hot 0.932 %, worst of
+    10 at tt (0.651 and 0.603 % before the loop); function 0 errors at all four corners.
 99. **The trim search's DC operating points at 85 C, 3.6 V fail to converge in some
     states (vce_trim at ff_cold and in 4 of 10 tt samples: no figure after signoff's
     30-minute time-out; one sample walked to code 14 and read 1.528 V; CI run of commit
