@@ -77,10 +77,12 @@ set num_threads=1
 * with any A device, ngspice lowers trtol from 7 to 1 for the whole circuit, which
 * doubles the points of the mixing part; xtrtol keeps the other benches' step control
 set xtrtol=7
-* 40 ps step limit: the truncation error kept the steps near 35 ps under the tone, but
-* at ff_cold one step reached 41 ps, past the post script's 10 points a period
+* no step limit: the truncation error kept the steps near 35 ps under the tone, but at
+* ff_cold one step reached 41 ps, past the post script's 10 points a period; the
+* schedule's step pacer (function_stim.inc) holds the steps to 40 ps over 55-165 ns
+* only, where a 40 ps limit on the whole run took 36000 of its 52000 steps after the tone
 save v(ifp) v(ifn) v(rfp) v(rfn) v(above) v(below) v(vdd12) v(start) v(strobe) v(done) v(pass_pol0) v(pass_pol1) v(tm) v(pol) v(h1) v(h0)
-tran 1n $&t_stop 0 40p uic
+tran 1n $&t_stop 0 uic
 
 * mixing data for the post script
 let vif = v(ifp) - v(ifn)

@@ -123,6 +123,7 @@ RAMP = 1e-9                # analog level steps
 LEVELS = (0.15, -0.15, 0.1)
 BENCHES = {
     "function": dict(t_free=165e-9, hold_cycles=(5, 5), rf_node="mrp", rf_node_n="mrn",
+                     pace=(55e-9, 165e-9),
                      sequences=[(LEVELS[0], "right"), (LEVELS[0], "high"),
                                 (LEVELS[1], "right"), (LEVELS[1], "high"),
                                 (LEVELS[2], "right"), (LEVELS[2], "low")]),
@@ -144,6 +145,24 @@ def window(v, kind="right"):
     elif kind != "right":
         raise ValueError(f"unknown window {kind}")
     return (high, low) if v > 0 else (-low, -high)
+
+
+# step pacer: a PWL corner every PACE_STEP over the bench's pace window forces a time
+# point there, so no step under the tone's gain window exceeds a tenth of the RF period
+# (meas.py --points-per-period 10), while the rest of the run keeps its own steps
+PACE_STEP = 40e-12
+
+
+def pacer(t0, t1):
+    """Source lines of a step pacer with corners every PACE_STEP over [t0, t1]."""
+    n = int(round((t1 - t0) / PACE_STEP))
+    points = [(0.0, 0)] + [(t0 + k * PACE_STEP, k % 2) for k in range(n + 1)]
+    rows = [" ".join(f"{t * 1e9:.3f}n {v}" for t, v in points[i:i + 10])
+            for i in range(0, len(points), 10)]
+    return ([f"* step pacer: a corner every {PACE_STEP * 1e12:.0f} ps over {t0 * 1e9:.0f}-"
+             f"{t1 * 1e9:.0f} ns; its node loads nothing"],
+            ["Vpace pace  0 pwl(" + rows[0]] + ["+ " + r for r in rows[1:-1]]
+            + ["+ " + rows[-1] + ")" if len(rows) > 1 else ")", "Rpace pace  0 1meg"])
 
 
 def pwl(points):
@@ -274,6 +293,9 @@ def stim(settle, bench):
               f"Vweh  weh  0 pwl({pwl(steps(high))})",
               f"Vwel  wel  0 pwl({pwl(steps(low))})",
               f"Vwpol wpol 0 pwl({pwl(steps(wpol))})"]
+    if "pace" in b:
+        notes, source = pacer(*b["pace"])
+        lines += notes + source
     return "\n".join(lines)
 
 
