@@ -223,3 +223,38 @@ def test_schedule_thresholds_switch_between_strobes():
     # each reading ends as hold_pol (then hold) changes, 5 ns before the edge that acts
     assert hold[1] < hold[2][0] < hold[2][1] <= hold[3] < hold[4][0] < hold[4][1] <= hold[5]
     assert hold[5] < hold[6] < plan[0][0]
+
+
+def _pace_corners(text):
+    """Times in s of the Vpace source's PWL corners in a schedule's text."""
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("Vpace"))
+    body = lines[i].split("pwl(", 1)[1]
+    for l in lines[i + 1:]:
+        if not l.startswith("+"):
+            break
+        body += " " + l[1:]
+    tokens = body.replace(")", " ").split()
+    return np.array([float(tok[:-1]) * 1e-9 for tok in tokens[0::2]])
+
+
+def test_pacer_corners_every_40ps_over_the_tone_window():
+    t = _pace_corners(stim.stim(2, "function"))
+    inside = t[t >= 55e-9]
+    assert inside[0] == pytest.approx(55e-9) and inside[-1] == pytest.approx(165e-9)
+    gaps = np.diff(inside)
+    assert gaps.max() == pytest.approx(40e-12, rel=1e-6)
+    assert gaps.min() == pytest.approx(40e-12, rel=1e-6)
+    assert 1 / (10 * 2.45e9) >= gaps.max()       # a tenth of the RF period
+
+
+def test_pacer_only_in_the_function_schedule():
+    assert "Vpace" not in stim.stim(2, "screen")
+    assert "Vpace" in stim.stim(2, "function")
+
+
+def test_pacer_corners_alternate():
+    lines = stim.stim(2, "function").splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("Vpace"))
+    values = lines[i].split("pwl(", 1)[1].split()[1::2]
+    assert values[:5] == ["0", "0", "1", "0", "1"]

@@ -701,3 +701,26 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     XQc2 alone, every other HBT keeps its self-heating. The vce_trim bench of samples 1
     and 8 at 85 C, 3.6 V (the CI run's decks with this netlist, ngspice alone) then finds
     code 31 in both, vce_search 1.140 and 1.189 V, vce_screen 1.218 and 1.266 V.
+
+101. **The function bench's 40 ps step limit (commit ddefd40) made it the longest run of
+    CI: about 1100 s a corner, 52000 time points at tt, 36000 of them after the tone,
+    held at the limit.** The limit is needed only where the post script reads the tone:
+    meas.py takes 10 points an RF period in the gain window (60-160 ns). Fix: a step
+    pacer in the schedule (function_stim.py, a PWL source that loads nothing, with a
+    corner every 40 ps over 55-165 ns) and no limit on the run. `signoff sim` of
+    function at tt and ff_cold (core extracted, beside the crossing runs): 0 errors at
+    both, 30627 and 32288 points, largest step 21 ps over 55-165 ns, conversion gain
+    9.84 and 9.61 dB, wake 39.2 and 42.4 ns; 620 and 783 s on a loaded machine, where
+    the CI run of ddefd40 took 1062 and 1197 s.
+
+102. **Tried for CI time, not kept: the trim search read from sweeps of the code.** Each
+    trial of the trim search is a DC analysis, and each DC analysis starts with an
+    operating point from nothing: plain Newton fails (also with itl1 = 1000, and a
+    nodeset of the IF nodes and bleed gate makes it worse), and dynamic gmin stepping
+    takes about 2270 iterations, 10 s on a loaded machine (tt mismatch, 85 C). The
+    searches in dclin, dclin_held, screen and vce_trim hold about 20 such points each.
+    The code was made a voltage (B-sources for the six pins) and swept 0-63 in four DC
+    analyses, the search then reading its trials out of them; but each step of the code
+    flips the pins' level shifters, and every point of the sweep fell back to gmin
+    stepping, so four sweeps of 64 points cost more than the 20 trials. Reverted; the
+    operating point's cost stays open for CI's time (review G7).
