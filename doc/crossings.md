@@ -16,20 +16,36 @@ drawn core extracted). The corners are listed in the following table.
 
 ## 1. The IF common-mode loop
 
-With the IF level held by zm_ifcm (design notes 92-99), dclin was run at two crossings
-with `signoff sim benches/crossings.toml dclin`, no mismatch, schematic view, with the
-drop of design note 96 (the revision before note 98), and at iref 5 % low and high beside
-the nominal reference. The limit is the specification's 1 %.
+With the IF level held by zm_ifcm (design notes 92-100), `make -j 6 crossings
+CROSS_BENCHES="dclin vce_trim gain tmgain wake"` was run on commit ea790c3 (the circuit of
+this revision), each bench at each crossing with `signoff sim`, no mismatch, schematic
+view with the drawn core extracted; logs in build/crossings. dclin runs its row
+dc_linearity_iref there too, at iref 5 % low and high. vce_trim runs at 3.6 V, -40 and
+85 C (its rows' own conditions) at each crossing's process, so crossings that differ
+only in temperature give the same figures; the larger of the two temperatures is given.
+Three vce_trim runs (ss_cold_hv, rwcs_ff_cold, rbcs_ss_cold) were started while the trim
+search was being edited (the code sweep of design note 102, since reverted); they were
+stopped and run again with the committed bench (`signoff sim benches/crossings.toml
+vce_trim` at each), and those runs give the figures. The limits are the specification's,
+or the project's own rows.
 
-| crossing | dclin | iref 5 % low | iref 5 % high | DC gain | IF nodes' top below vcc |
-|---|---|---|---|---|---|
-| rbcs_ss_cold | 0.406 % | 0.455 % | 0.380 % | 4.82 | 0.300 V |
-| rwcs_ff_hot | 0.738 % | 0.709 % | 0.781 % | 4.86 | 0.363 V |
+| crossing | dclin (<= 1 %) | dclin, iref +-5 % | trim code | gain (>= 8 dB) | switching factor (+-1 dB) | wake (<= 100 ns) | vce, search (<= 1.5 V) | vce, screen (<= 1.5 V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.512 % | 0.469-0.560 % | 31 | 9.71 dB | -0.234 dB | 41.9 ns | 1.234 V | 1.254 V |
+| ff_hot_lv | 0.644 % | 0.647-0.654 % | 31 | 9.24 dB | -0.482 dB | 41.9 ns | 1.118 V | 1.233 V |
+| rwcs_ff_cold | 0.502 % | 0.471-0.556 % | 31 | 10.38 dB | -0.166 dB | 42.6 ns | 1.270 V | 1.256 V |
+| rwcs_ff_hot | 0.798 % | 0.763-0.843 % | 31 | 9.55 dB | -0.271 dB | 46.8 ns | 1.270 V | 1.256 V |
+| rbcs_ss_cold | 0.350 % | 0.310-0.411 % | 31 | 9.35 dB | -0.402 dB | 40.4 ns | 1.113 V | 1.230 V |
+| rbcs_ss_hot | 0.484 % | 0.476-0.509 % | 31 | 8.74 dB | -0.495 dB | 42.6 ns | 1.113 V | 1.230 V |
 
-The rest of the record (vce_trim, gain, tmgain and wake at the six crossings, and the
-other benches) was not rerun for this revision: a `make crossings` started beside the CI
-run was stopped before it gave figures, so the tables below are of revision 7dfd2b3,
-before the loop, and signoff/pending keeps the row crossings.
+Every figure meets its limit. dclin at best-case passives with slow devices, 3.0 V,
+-40 C reads 0.350 % (1.957 % in revision 7dfd2b3, section 2); the worst crossing is now
+rwcs_ff_hot, 0.843 % with iref 5 % high. vce_trim has a figure at every crossing (it had
+none at ss_cold_hv and rwcs_ff_cold in section 2). Wake is 40-47 ns against 22-27 ns
+before the loop: the IF nodes now wake from vcc and come down to their level as the loop
+lifts the bleed gates (design note 93), within the 100 ns limit. Not rerun at the
+crossings for this revision: function, the screen, trim and the block benches (section 2
+holds their last record, before the loop; signoff/pending, review-G6).
 
 ## 2. Results of revision 7dfd2b3
 

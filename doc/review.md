@@ -75,12 +75,12 @@ in signoff/pending until their benches exist.
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
 | G1 | the IF level followed the passives, the supply and iref's value: vce_active 1.497 V at ss, 3.6 V, -40 C (1.540 V with iref 5 % high) while the top of the same swing missed dclin at a crossing | high | a common-mode loop (ip/zm_ifcm.sp) holds the IF nodes at vcc - D through the bleed, D = k (VBE + (R_D/R_E) VT ln 16) from rppd ratios, flat over temperature; the bleed gates are held at vss in power-down so the IF nodes wake from above (design notes 92-95); iref's tolerance, +-5 %, in the datasheet | vce_active, vce_active_iref (iref 5 % low and high at ss, 3.6 V, -40 C), dc_linearity_iref (ss_hot), ifcm_phase_margin (benches/ifcm_loop.sp), wake, wake_up_rfcm_load, pd_current | the clean-clone CI run of commit 35c9e47 (four corners, schematic with the core extracted); `signoff sim` of vce at ss, 3.6 V, -40 and 85 C and at iref 5 % low and high, and of dclin at ss_hot, schematic view, with the drop of design note 96 | partly met: the IF followers 1.355-1.375 V in vce at every corner (target 1.40 V), 1.364/1.377 V at iref 5 % low/high; dclin 0.605 % worst of the corners, 0.542/0.740 % at iref's ends (ss_hot); loop phase margin 74 degrees (ss_hot); vce_active 1.421 V at ff_cold is limiter stage 2 on wake, a miss of the target (design note 97); open: dc_linearity_held_cold 1.215 % and the trim search's DC points at 85 C that do not converge (design notes 98, 99), so this revision is not signed off |
-| crossing | dclin 1.957 % at best-case passives with slow devices, 3.0 V, -40 C (the top of the IF swing) | medium | the IF level of G1: at +208 mV the rising IF node now stops 0.30 V below vcc there (0.21 V before) | dclin, vce_trim, gain, tmgain and wake at the six crossings (`make crossings`, doc/crossings.md) | `signoff sim benches/crossings.toml dclin` at rbcs_ss_cold and rwcs_ff_hot, schematic view, the drop of design note 96; `make crossings` was started and stopped before it gave figures | dclin 0.406 % at rbcs_ss_cold (1.957 % before), 0.738 % at rwcs_ff_hot (0.709/0.781 % at iref's ends); the whole crossing record (vce_trim, gain, tmgain, wake) is not rerun, so the row stays pending |
+| crossing | dclin 1.957 % at best-case passives with slow devices, 3.0 V, -40 C (the top of the IF swing) | medium | the IF level of G1: at +208 mV the rising IF node now stops 0.30 V below vcc there (0.21 V before) | dclin (with dc_linearity_iref), vce_trim, gain, tmgain and wake at the six crossings (doc/crossings.md, section 1) | `make -j 6 crossings` of commit ea790c3, schematic with the core extracted (three vce_trim runs repeated with `signoff sim`, crossings.md) | met: dclin 0.350 % at rbcs_ss_cold (1.957 % before), 0.843 % worst (rwcs_ff_hot, iref 5 % high); gain 8.74 dB, switching factor -0.166 to -0.495 dB, wake 40.4-46.8 ns, vce_trim 1.113-1.270 V at every crossing |
 | G2 | 3 pF on iref delays the sinks on wake (103.2 ns at tt) and, after a long power-down, its charge lands on nref (138.1 ns) | high | not built yet | vce and wake with a realistic capacitance on iref | none | pending (signoff/pending, review-G2) |
 | G3 | a reference on a rail above vcc conducts through the switch's PMOS half in power-down (28.3 uA) | high | not built yet | ipd with the reference above vcc and with vcc absent | none | pending (review-G3) |
 | G4 | the screen's lower edge does not cover the part's own gain drift to its worst operating condition (0.30 dB at tt) | medium | not built yet | gain at each corner's process at 27 C, 3.3 V against its worst condition | none | pending (review-G4) |
 | G5 | the comparator misses its block bench at worst-case passives, fast devices, 3.0 V, -40 C | medium | not traced yet | blk_wcomp at every corner and crossing | `make crossings` of revision 7dfd2b3 | pending (crossings-wcomp) |
-| G6 | five crossing runs of the last record gave no figure | medium | not built yet: `make crossings` needs its time apart from a CI run | doc/crossings.md | `make crossings` of this revision, stopped before it gave figures | pending (review-G6) |
+| G6 | five crossing runs of the last record gave no figure | medium | `make crossings` run apart from CI; the three vce_trim runs that stopped were run again | doc/crossings.md | `make -j 6 crossings` of commit ea790c3 (dclin, vce_trim, gain, tmgain, wake) | partly met: those five benches have a figure at every crossing; function, the screen, trim and the block benches are not rerun since the loop (review-G6) |
 | G7 | CI took 64 minutes against 45 budgeted | medium | not built yet | the CI wall time and per-bench times in the README | the CI run of README section 5 | pending (review-G7) |
 | G8 | the RF input's common-mode range is not stated; the test-mode gain moves -0.35/+0.44 dB with the driver 100 mV off rfcm at ss_cold | medium | not built yet | gain, dclin and vce with the driver's level at the range's ends | none | pending (review-G8) |
 
