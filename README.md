@@ -58,27 +58,29 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ### This revision: the IF common-mode loop
 
-The IF level is now held by zm_ifcm (design notes 92-99). The clean-clone CI run of
-commit 35c9e47 (the loop with the drop of design note 96; spec stage 31 of 37 items, 4704 s
-beside other runs) gave, at the four corners, schematic with the drawn core extracted:
-conversion gain 9.07 dB worst (ss_hot; tt 9.51 dB), dclin 0.605 % worst (ss_hot; 0.874 %
-worst of 10 samples at tt), switching factor -0.370 to -0.255 dB, wake 39.6-47.2 ns,
-active current 14.95 mA, power-down current 0.084 uA, vce_active 1.421 V worst (limiter stage 2 on wake at ff_cold, -40 C,
-design note 97; the IF followers 1.355-1.375 V), screen_mismatch 0 rejects, function 0
-errors at tt, ss_cold and ss_hot. It failed six items: function at ff_cold gave no figure
-(one 41 ps step under the tone), dc_linearity_held_cold read 1.215 % (tt, sample 4), and
-the four vce_trim rows gave no figure at ff_cold, 85 C and in 4 of 10 samples at tt, 85 C (the trim
-search's DC operating points at 85 C do not converge, design note 99). The revision after
-it (design note 98) raises the drop at -40 C and limits the function bench's step. Its own
-clean-clone CI run (commit ddefd40, incomplete when this was written) gave function 0
-errors at all four corners, dc_linearity_held_cold 0.885 % and held_hot 0.932 % (worst of
-10), and vce_trim 1.09-1.23 V at every corner and in 8 of 10 samples; in samples 1 and 8
-the trim search's DC points at 85 C still do not converge (design note 99), so this
-revision is not signed off. With 80 pF on rfcm the wake took 46.9 ns at tt (97.1 ns
-before; `signoff sim` of wake_rfcm, schematic view, the drop of note 93). The IF loop's
-own figures: phase margin 74-80 degrees at a crossover of 55-65 MHz and DC loop gain
-33-37 dB at the four corners, supply 0.66-0.90 mA (the ifcm_loop deck in exploration
-runs at each corner; `signoff sim` at ss_hot, schematic view: 74.4 degrees).
+The IF level is now held by zm_ifcm (design notes 92-102). The clean-clone CI run of
+commit e3f48ac (8 cores, an empty HOME, nothing beside it; exit 2 at its end) gave, at the
+four corners, schematic with the drawn core extracted: function 0 errors at every corner;
+conversion gain 9.06 dB worst (ss_hot; tt 9.50 dB); dclin 0.639 % worst (ss_hot), 0.823 %
+worst of 10 samples, 0.571/0.775 % at iref 5 % low/high (ss_hot); switching factor -0.375
+to -0.283 dB; wake 39.4-46.7 ns, 42.9-53.1 ns with 80 pF on rfcm; active current
+14.95 mA; power-down current 0.084 uA at most; dc_linearity_held_cold 0.882 % and
+held_hot 0.929 % (worst of 10); vce_active 1.421 V worst (limiter stage 2 on wake at
+ff_cold, -40 C, design note 97: a miss of the 1.40 V design target; every other state
+1.352-1.397 V, iref's ends included); vce in power-down 1.234 V; vce_trim 1.094-1.234 V at
+the corners and 1.114-1.204 V (search) and 1.200-1.272 V (screen) in 9 of 10 samples;
+screen_mismatch 0 rejects; IF loop phase margin 74.3-78.7 degrees, DC loop gain
+34.8-38.3 dB, supply 0.65-0.90 mA. It failed two rows: in sample 7 (tt, 85 C, 3.6 V) one
+trial of the trim search (code 48, pol 0) gave no DC point, so vce_trim_search_mismatch
+and vce_screen_mismatch had no figure. Its netlist turned self-heating off in the
+reference chain's two diodes only; the revision after it turns it off in the dVBE cell's
+16 Qb too (design note 100): every one of 80 single DC points converges (10 samples,
+four codes, both polarities), and the vce_trim deck of sample 7 with that netlist gives a
+figure (ngspice alone, not a CI run). Its function bench takes 500-600 s a corner (1021-
+1197 s with the step limit of design note 101). At the six range crossings, dclin,
+vce_trim, gain, tmgain and wake are met (doc/crossings.md, section 1). The CI run took
+about 2 hours, over the 69 minutes allowed for this revision and the 45 budgeted (review
+G7): the faults stage ran the screen's ten samples of tail_sink_short one after another.
 
 ### The previous revision
 

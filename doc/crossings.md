@@ -27,7 +27,9 @@ Three vce_trim runs (ss_cold_hv, rwcs_ff_cold, rbcs_ss_cold) were started while 
 search was being edited (the code sweep of design note 102, since reverted); they were
 stopped and run again with the committed bench (`signoff sim benches/crossings.toml
 vce_trim` at each), and those runs give the figures. The limits are the specification's,
-or the project's own rows.
+or the project's own rows. The netlist since differs in one respect: the dVBE cell's
+16 Qb run without self-heating (design note 100, under 1 mV of the IF level); the
+crossings are not rerun for it.
 
 | crossing | dclin (<= 1 %) | dclin, iref +-5 % | trim code | gain (>= 8 dB) | switching factor (+-1 dB) | wake (<= 100 ns) | vce, search (<= 1.5 V) | vce, screen (<= 1.5 V) |
 |---|---|---|---|---|---|---|---|---|

@@ -685,22 +685,28 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     mid code's own point fails as well (single DC points, tt, 85 C, 3.6 V), so a
     continuation alone does not serve; the circuit's cause above is the one to mend.
 
-100. **The cause of note 99: self-heating in the reference chain's two diodes from vcc
-    (XQc1, XQc2 in zm_ifcm), not the bleed gate line.** The single DC points of note 99
-    (tt mismatch, 85 C, 3.6 V, test mode, pol 1, RF at 0; exploration decks, schematic
-    with the core extracted) failed in 8 of 40 states (samples 1-10 at codes 8, 16, 32
-    and 48: samples 1 and 8 at every code). Every failure ended on the rfcm clamp
-    (XQcl), but the clamp is not the cause: with self-heating off (selft=0) in all of
-    the design's own HBTs, every state converged, and then block by block, in zm_ifcm's
-    21 HBTs alone, or in the IF followers' alone; in the dVBE cell's 16 Qb or its three
-    Qa alone, 8 and 9 states still failed; in XQc1 and XQc2 alone, all 40 converged, and
-    all 20 at pol 0 (codes 16 and 32), and the ff point of note 99. The toolchain notes
-    record this trap of the kit (self-heating stalls the npn13G2 at low current). Both
-    diodes carry about 37 uA at VCE = VBE, 28 uW: their own heating, 0.3 K with the kit's
-    Rth at Nx=1, moves D by 0.3 mV, well inside D's 12 mV sigma. Fix: selft=0 on XQc1 and
-    XQc2 alone, every other HBT keeps its self-heating. The vce_trim bench of samples 1
-    and 8 at 85 C, 3.6 V (the CI run's decks with this netlist, ngspice alone) then finds
-    code 31 in both, vce_search 1.140 and 1.189 V, vce_screen 1.218 and 1.266 V.
+100. **The cause of note 99: self-heating in the loop's low-current HBTs (the dVBE
+    cell's 16 Qb and the reference chain's two diodes from vcc), not the bleed gate
+    line.** The single DC points of note 99 (tt mismatch, 85 C, 3.6 V, test mode, RF at
+    0; exploration decks, schematic with the core extracted) failed in 8 of 40 states at
+    pol 1 (samples 1-10 at codes 8, 16, 32 and 48: samples 1 and 8 at every code). Every
+    failure ended on the rfcm clamp (XQcl), but the clamp is not the cause: with
+    self-heating off (selft=0) in all of the design's own HBTs every state converged, and
+    then in zm_ifcm's 21 HBTs alone (80 of 80 states, pol 1 and pol 0), or in the IF
+    followers' alone; in the 16 Qb alone or the three Qa alone 8 and 9 states still
+    failed. The toolchain notes record this trap of the kit (self-heating stalls the
+    npn13G2 at low current). First fix, commit ea790c3: selft=0 in XQc1 and XQc2 alone,
+    which converged all 40 states at pol 1 and the vce_trim runs of samples 1 and 8; but
+    it was not tried at pol 0, and in its CI run sample 7's trial at code 48, pol 0
+    failed (vce_trim_search_mismatch and vce_screen_mismatch with no figure); the same
+    netlist fails 2 of 40 states at pol 0 (sample 7). Fix kept: selft=0 in the 16 Qb
+    and in XQc1 and XQc2; 80 of 80 states converge (pol 1 and pol 0). Their own heating
+    is small: each Qb carries about 5 uA at 0.8 V (0.05 K with the kit's Rth at Nx=1),
+    each diode about 37 uA at 0.75 V (0.3 K): under 1 mV of D together, against D's
+    12 mV sigma. The three Qa keep theirs (0.7 K, about 5 mV of D). The vce_trim decks of
+    samples 1, 7 and 8 from the CI run of e3f48ac, with this netlist (ngspice alone, not a
+    CI run), find codes 31, 34 and 31, vce_search 1.140, 1.118 and 1.189 V, vce_screen
+    1.218, 1.238 and 1.265 V.
 
 101. **The function bench's 40 ps step limit (commit ddefd40) made it the longest run of
     CI: about 1100 s a corner, 52000 time points at tt, 36000 of them after the tone,
