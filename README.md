@@ -59,7 +59,8 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 ### This revision: the IF common-mode loop
 
 The IF level is now held by zm_ifcm (design notes 92-102). The clean-clone CI run of
-commit e3f48ac (8 cores, an empty HOME, nothing beside it; exit 2 at its end) gave, at the
+commit e3f48ac (8 cores, an empty HOME; exploration runs beside it for about 10 minutes
+of its last hour; exit 2) gave, at the
 four corners, schematic with the drawn core extracted: function 0 errors at every corner;
 conversion gain 9.06 dB worst (ss_hot; tt 9.50 dB); dclin 0.639 % worst (ss_hot), 0.823 %
 worst of 10 samples, 0.571/0.775 % at iref 5 % low/high (ss_hot); switching factor -0.375
@@ -79,8 +80,10 @@ four codes, both polarities), and the vce_trim deck of sample 7 with that netlis
 figure (ngspice alone, not a CI run). Its function bench takes 500-600 s a corner (1021-
 1197 s with the step limit of design note 101). At the six range crossings, dclin,
 vce_trim, gain, tmgain and wake are met (doc/crossings.md, section 1). The CI run took
-about 2 hours, over the 69 minutes allowed for this revision and the 45 budgeted (review
-G7): the faults stage ran the screen's ten samples of tail_sink_short one after another.
+7921 s (132 minutes; faults 8 of 8 caught in 2674 s), over the 69 minutes allowed for this
+revision and the 45 budgeted (review G7): every DC operating point starts from nothing
+(about 2270 iterations, design note 102), and the faults stage ran the screen's ten
+samples of tail_sink_short one after another.
 
 ### The previous revision
 
