@@ -706,7 +706,9 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     12 mV sigma. The three Qa keep theirs (0.7 K, about 5 mV of D). The vce_trim decks of
     samples 1, 7 and 8 from the CI run of e3f48ac, with this netlist (ngspice alone, not a
     CI run), find codes 31, 34 and 31, vce_search 1.140, 1.118 and 1.189 V, vce_screen
-    1.218, 1.238 and 1.265 V.
+    1.218, 1.238 and 1.265 V. `signoff sim` of vce_trim at tt with 10 samples (commit
+    47b8166, core extracted): every sample gives a figure, vce_search 1.114-1.204 V,
+    vce_screen 1.200-1.272 V.
 
 101. **The function bench's 40 ps step limit (commit ddefd40) made it the longest run of
     CI: about 1100 s a corner, 52000 time points at tt, 36000 of them after the tone,
