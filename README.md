@@ -78,7 +78,8 @@ reference chain's two diodes only; the revision after it turns it off in the dVB
 16 Qb too (design note 100): every one of 80 single DC points converges (10 samples,
 four codes, both polarities), and `signoff sim` of vce_trim at tt with 10 samples (commit
 47b8166, not a CI run) meets both rows: vce_trim_search_mismatch 1.204 V and
-vce_screen_mismatch 1.272 V worst of 10. Its function bench takes 500-600 s a corner (1021-
+vce_screen_mismatch 1.272 V worst of 10; at ss_cold, ss_hot and ff_cold, 1.094-1.234 V
+(search) and 1.220-1.254 V (screen). Its function bench takes 500-600 s a corner (1021-
 1197 s with the step limit of design note 101). At the six range crossings, dclin,
 vce_trim, gain, tmgain and wake are met (doc/crossings.md, section 1). The CI run took
 7921 s (132 minutes; faults 8 of 8 caught in 2674 s), over the 69 minutes allowed for this
