@@ -193,24 +193,26 @@ figure (a time-out beside the CI run) and are named there.
 ### Planted faults
 
 Each fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; it must turn a passing item into a failing one. The two model faults run the
-model bench at tt alone on the patched copy (`signoff sim ... model --corner tt`, caught
-on its "row ..., missed" line), since the bench's two transistor tone runs take about 6
-minutes a corner and a row's fault runs every corner in series on one core; the others
-rerun their row at every corner it holds. The CI run named in section 5 gives which were
-caught; in the CI run of fbab67b every one was.
+project; it must turn a passing item into a failing one. signoff gives each fault one
+core (eight faults on eight cores) and reruns its row at every corner and sample that the
+row holds, one run after another, so each fault is aimed at a row of one short run where
+one serves: the two model faults at iip3_tt and model_agreement_tt (the model bench at tt
+alone; its two transistor tone runs take about 6 minutes a corner), tail_sink_short at
+screen_tt (the nominal part's screen, one run, where screen_mismatch would run ten
+samples in series). The CI run named in section 5 gives which were caught; in the CI run
+of fbab67b every one was.
 
 | fault | kind | slip | must fail | configuration |
 |---|---|---|---|---|
 | strobe_shifter_stuck | circuit | the strobe level shifter's input tied to vss | function_tt | zanda_mixer.toml |
 | trim_reference_open | circuit | the trim DAC's reference left unwired (a dead trim) | trim_reach | zanda_mixer.toml |
-| diode_top_drop_long | circuit | the diode-top resistor one digit long (248.7 um for 148.7 um) | iip3 (model) | zanda_mixer.toml |
-| mid_tail_sink_half | circuit | the converter's mid-tail sink at 16 units for 32 | model_agreement (model) | zanda_mixer.toml |
+| diode_top_drop_long | circuit | the diode-top resistor one digit long (248.7 um for 148.7 um) | iip3_tt (model) | zanda_mixer.toml |
+| mid_tail_sink_half | circuit | the converter's mid-tail sink at 16 units for 32 | model_agreement_tt (model) | zanda_mixer.toml |
 | quad_collectors_swapped | layout | two quad collectors swapped in the layout script | lvs | core.toml |
 | ry_half_short | schematic of the drawn core | one half of RY a tenth as long | lvs | core.toml |
 | seq_strobe_early | logic | the settle count's end compared one high: strobe a cycle early | seq_bench | zanda_mixer.toml |
 | seq_hold_pol_fixed | logic | the hold mode keeps pol at 1 whatever hold_pol says | seq_bench | zanda_mixer.toml |
-| tail_sink_short | circuit | the lower pair's tail sink at 48 units for 64 (7.64 dB at tt) | screen_mismatch | zanda_mixer.toml |
+| tail_sink_short | circuit | the lower pair's tail sink at 48 units for 64 (7.64 dB at tt) | screen_tt | zanda_mixer.toml |
 | ifcm_inputs_swapped | circuit | the IF loop's error amplifier with its inputs exchanged (positive feedback) | ifcm_phase_margin | zanda_mixer.toml |
 
 ## 3. Pins

@@ -190,8 +190,9 @@ settle no slower. The function bench runs the whole procedure at every corner, t
 readings in hold mode included, and each level a second time against a window moved 20 %
 beyond the typical part's change from zero RF, which must fail at both polarities, with
 zm_seq co-simulated in Icarus through d_cosim. The screen bench runs the trim and the
-screen on one part as the tester does; row screen_mismatch holds it under ten mismatch
-samples at tt, and a planted part below 8 dB (tail_sink_short) must fail it.
+screen on one part as the tester does; row screen_tt holds it on the nominal part and
+row screen_mismatch under ten mismatch samples at tt, and a planted part below 8 dB
+(tail_sink_short) must fail screen_tt.
 
 ## 7. Figures
 

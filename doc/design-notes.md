@@ -732,3 +732,26 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     flips the pins' level shifters, and every point of the sweep fell back to gmin
     stepping, so four sweeps of 64 points cost more than the 20 trials. Reverted; the
     operating point's cost stays open for CI's time (review G7).
+
+103. **The faults stage ran for 2674 s of CI's 7921 s (CI run of e3f48ac), and the next
+    submission's CI did not finish within its 7200 s.** signoff gives each of the eight
+    faults one core and reruns the row that a fault is aimed at at every corner and
+    sample the row holds, one run after another, and a fault given as a command runs
+    that command on a clean copy first. tail_sink_short was aimed at screen_mismatch, ten
+    screen runs in series (about 160 s each at tt); the two model faults ran the model
+    bench at tt twice each, clean and patched (about 700 s a run, 330 s of it the two-tone
+    run). Fix: each fault aimed at a row of one run. The project's rows screen_tt (the
+    screen on the nominal part at tt, one run more in the spec stage), iip3_tt and
+    model_agreement_tt (the model rows at tt alone, as function_tt is to function; no run
+    more, the model bench runs at tt already), and the model faults given as rows, whose
+    clean side is the spec stage's own result. The patched nominal part fails the screen
+    (`signoff sim` of screen at tt on the patched copy, core extracted: 6 of 6 verdicts
+    failed, margin -55.7 mV, 166 s). The project's rows now stand in the order of their
+    runs' length, longest first, as signoff starts the runs in the rows' order. Tried for
+    the operating point's cost (note 102), not kept (single DC point, tt, 85 C, 3.6 V,
+    code 32, pol 1; ngspice alone, 2528 iterations and 7.2 s as it stands): KLU in place
+    of Sparse (the screen bench at tt, 276 s against 212 s), iteration limits per gmin
+    step (itl2 20 to 500: 1615 to 11103 iterations), spice3 gmin stepping and source
+    stepping (no convergence), and nodesets of the ten level shifters' states (2446
+    iterations). Plain Newton without stepping reports NaN in the HBT model's
+    temperature limiting function and falls back to the transient operating point.

@@ -62,7 +62,7 @@ crossing that it left open.
 | F3 | iref flowed in power-down into the V/R branch: 100.3 uA at 85 C, 3.6 V with a real reference source | high | transmission gate on en between the pin and the inner gate node, held at vss in power-down; start-up branch for the wake; iref fed in every bench from a PMOS mirror on its own supply and counted in pd_current (design notes 82, 84, 85) | pd_current (ipd counts the current into iref), wake_up, wake_up_rfcm_load (80 pF on rfcm), bias (the reference on) | `signoff sim` of ipd, wake, wake_rfcm and bias at the four corners, schematic with the core extracted | met: pd_current 0.055 uA worst (ff_cold), 0.3 nA of it into iref; wake 20.0-26.6 ns; 56.9-97.1 ns with 80 pF on rfcm; vce_active 1.497 V at ss, -40 C, 3.6 V (3 mV of margin, design note 86) |
 | F4 | the trim procedure fights zm_seq, which drives tm and pol itself | high | hold mode in zm_seq (hold, hold_pol: tm = 1 at the tester's polarity, strobe low, no verdicts) | seq_tb, seq_reset (hold cases); `make trim-seq` (the search through the co-simulated zm_seq); planted seq_hold_pol_fixed fails seq_bench | `make seq` and `make trim-seq` at tt (schematic with the core extracted); CI for seq rows | met: seq_tb 0 failures, seq_reset 0 unknown outputs; the same code as the DC search on the nominal part (31) and in 4 of 4 samples (30, 25, 34, 28) |
 | F5 | pass_pos was the verdict at pol = 0, while pol = 1 is the positive transfer | medium | verdicts named by their polarity: pass_pol0, pass_pol1 (RTL, benches, flow, datasheet) | seq_tb checks each verdict against the polarity it was taken at | `make seq`; CI | met |
-| F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; planted tail_sink_short (7.64 dB at tt) must fail screen_mismatch | `signoff sim` of screen at tt with 10 samples (+-150 and +100 mV); `make screen-mismatch` at rbcs_ss_hot (+-200 and +100 mV levels); function at tt and ss_hot; schematic with the core extracted | met: 0 rejects in 10 samples at tt (worst margin 45.9 mV in the CI run of fbab67b; 43.7 mV in `signoff sim`) and at rbcs_ss_hot (10.6 mV, with the +-200 mV levels, not rerun under mismatch with the present ones); tail_sink_short (7.64 dB) rejected in all 10; function 0 errors |
+| F6 | the screen's windows ignored the part's own offset after the trim: one good part of ten rejected at rbcs_ss_hot | high | windows around the part's own zero-RF readings at each polarity, read in hold mode at the end of the trim; guards reworked (0.6 dB switching factor, 0.5 % level, 10 mV comparator, 1 mV reading); thresholds set 0.31 % high for the chains' loading; levels +-150 and +100 mV (design notes 77-79, 81) | screen_mismatch (project row, 10 samples, tt); `make screen-mismatch` (tt and rbcs_ss_hot); function; screen_tt (project row, the nominal part at tt); planted tail_sink_short (7.64 dB at tt) must fail screen_tt | `signoff sim` of screen at tt with 10 samples (+-150 and +100 mV); `make screen-mismatch` at rbcs_ss_hot (+-200 and +100 mV levels); function at tt and ss_hot; schematic with the core extracted | met: 0 rejects in 10 samples at tt (worst margin 45.9 mV in the CI run of fbab67b; 43.7 mV in `signoff sim`) and at rbcs_ss_hot (10.6 mV, with the +-200 mV levels, not rerun under mismatch with the present ones); tail_sink_short (7.64 dB) rejected in all 10 samples in the CI run of fbab67b, and on the nominal part (6 of 6 verdicts failed, margin -55.7 mV; `signoff sim` of screen at tt on the patched copy, commit 1d7a0f3); function 0 errors |
 | crossing | dclin 2.17 % at best-case passives with slow devices, 3.0 V, -40 C | medium | traced again: the rising IF node reaches vcc - 0.21 V at +200 mV (top of the swing, notes 74-75), not the converter or the mid-tail sink; three attempts recorded, none kept (design note 83); a mend needs an IF level independent of the passives and the supply | dclin at the six crossings (`make crossings`) | `make -j 6 crossings` (dclin at each crossing), schematic with the core extracted | superseded: mended by the IF level of G1 (section 4) |
 | offset | the untrimmed IF offset read 80 mV at 3 sigma, against 30 mV a revision earlier | low | the bench's window lay in the differential settling (30-50 ns after en); moved to 100-120 ns with its drift printed (design note 80) | if_offset (stretch), offset bench | an exploration run of the offset bench to 300 ns (tt, 3 samples); the offset bench in CI | mended in the bench: settled, three samples read +4.1, -2.2 and +12.4 mV against -11.1, -32.3 and +30.0 mV in the old window; the 20-sample figure is the CI run's (stretch row, printed) |
 
