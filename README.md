@@ -58,34 +58,58 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ### This revision: the IF common-mode loop
 
-The IF level is now held by zm_ifcm (design notes 92-102). The clean-clone CI run of
-commit e3f48ac (8 cores, an empty HOME; exploration runs beside it for about 10 minutes
-of its last hour; exit 2) gave, at the
-four corners, schematic with the drawn core extracted: function 0 errors at every corner;
-conversion gain 9.06 dB worst (ss_hot; tt 9.50 dB); dclin 0.639 % worst (ss_hot), 0.823 %
-worst of 10 samples, 0.571/0.775 % at iref 5 % low/high (ss_hot); switching factor -0.375
-to -0.283 dB; wake 39.4-46.7 ns, 42.9-53.1 ns with 80 pF on rfcm; active current
-14.95 mA; power-down current 0.084 uA at most; dc_linearity_held_cold 0.882 % and
-held_hot 0.929 % (worst of 10); vce_active 1.421 V worst (limiter stage 2 on wake at
-ff_cold, -40 C, design note 97: a miss of the 1.40 V design target; every other state
-1.352-1.397 V, iref's ends included); vce in power-down 1.234 V; vce_trim 1.094-1.234 V at
-the corners and 1.114-1.204 V (search) and 1.200-1.272 V (screen) in 9 of 10 samples;
-screen_mismatch 0 rejects; IF loop phase margin 74.3-78.7 degrees, DC loop gain
-34.8-38.3 dB, supply 0.65-0.90 mA. It failed two rows: in sample 7 (tt, 85 C, 3.6 V) one
-trial of the trim search (code 48, pol 0) gave no DC point, so vce_trim_search_mismatch
-and vce_screen_mismatch had no figure. Its netlist turned self-heating off in the
-reference chain's two diodes only; the revision after it turns it off in the dVBE cell's
-16 Qb too (design note 100): every one of 80 single DC points converges (10 samples,
-four codes, both polarities), and `signoff sim` of vce_trim at tt with 10 samples (commit
-47b8166, not a CI run) meets both rows: vce_trim_search_mismatch 1.204 V and
-vce_screen_mismatch 1.272 V worst of 10; at ss_cold, ss_hot and ff_cold, 1.094-1.234 V
-(search) and 1.220-1.254 V (screen). Its function bench takes 500-600 s a corner (1021-
-1197 s with the step limit of design note 101). At the six range crossings, dclin,
-vce_trim, gain, tmgain and wake are met (doc/crossings.md, section 1). The CI run took
-7921 s (132 minutes; faults 8 of 8 caught in 2674 s), over the 69 minutes allowed for this
-revision and the 45 budgeted (review G7): every DC operating point starts from nothing
-(about 2270 iterations, design note 102), and the faults stage ran the screen's ten
-samples of tail_sink_short one after another.
+The IF level is now held by zm_ifcm (design notes 92-103). The clean-clone CI run of
+commit 1d7a0f3 (8 cores, an empty HOME, nothing beside it; exit 0, SIGNOFF PASS for
+core.toml and zanda_mixer.toml, spec 40 of 40 items, faults 8 of 8 caught) gave, at the
+four corners, schematic with the drawn core extracted (each figure as signoff printed it
+for its row): function 0 errors at every corner; conversion gain 9.06 dB worst (ss_hot;
+9.89 dB at best); dclin 0.639 % worst (ss_hot), 0.824 % worst of 10 samples (sample 1),
+0.571/0.776 % at iref 5 % low/high (ss_hot); switching factor -0.376 to -0.286 dB; wake
+39.4-46.6 ns, 42.9-53.1 ns with 80 pF on rfcm; active current 14.95 mA; power-down current
+0.084 uA at most (ff_cold, 85 C, 3.6 V); dc_linearity_held_cold 0.884 % and held_hot
+0.930 % (worst of 10); vce_active 1.421 V worst (limiter stage 2 on wake at ff_cold,
+-40 C, design note 97: a miss of the 1.40 V design target; every other state 1.352-1.397
+V, iref's ends included); vce in power-down 1.233 V; vce_trim 1.094-1.234 V (search) and
+1.220-1.254 V (screen) at the corners, 1.114-1.204 V and 1.200-1.272 V in 10 of 10
+samples (tt, 85 C, 3.6 V); screen_mismatch 0 rejects, screen_tt 0; IF loop phase margin
+74.3-78.7 degrees, DC loop gain 34.8-38.3 dB; iip3 14.19 dBm worst (ss_hot), model
+agreement 0.229-0.347 dB; trim reach 44.7 mV at least, bit error 0.089 LSB (0.242 LSB
+under mismatch), step 0.479 LSB at most, no output reversal; comparator offset 0.084 mV
+(3.47 mV under mismatch); sequencer setup slack 7.71 ns, hold slack 0.102 ns. Stretch
+rows, printed and unmet: nf_dsb 27.99 dB (ss_hot, estimate) and if_offset -31.4 mV (3
+sigma of 20 samples, tt). The revision before it (e3f48ac) failed vce_trim_search_mismatch
+and vce_screen_mismatch (sample 7 gave no DC point at code 48, pol 0); self-heating is now
+off in the dVBE cell's 16 Qb as well as the reference chain's two diodes (design note
+100). At the six range crossings, dclin, vce_trim, gain, tmgain and wake are met
+(doc/crossings.md, section 1; netlist of ea790c3).
+
+The CI run took 5597 s (93 minutes): core.toml about 1 minute, the spec stage 4126 s and
+the faults stage 1446 s. That is over the 45 minutes budgeted (review G7). The CI run of
+e3f48ac took 7921 s, with faults taking 2674 s. The faults are now aimed at rows of one run
+each (design note 103). The two model faults at tt are the last to end: their patched
+model benches take about 24 minutes.
+
+The spec stage is bound by CPU. Its 153 runs add up to 32850 s on eight cores, the sum of
+each run's time from its start to its last log. Largest first, each bench with its number
+of runs:
+
+| bench | runs | sum (s) | one run (s) |
+|---|---|---|---|
+| offset | 20 | 4749 | 196-300 |
+| wake_rfcm | 4 | 3832 | 815-1119 |
+| vce_trim | 18 | 3790 | 122-375 |
+| model | 4 | 3189 | 682-931 |
+| vce | 10 | 2486 | 185-335 |
+| dclin | 16 | 2236 | 115-218 |
+| screen | 11 | 2175 | 175-227 |
+| function | 4 | 1941 | 436-526 |
+| dclin_held | 10 | 1824 | 153-218 |
+| trim | 14 | 1788 | 108-164 |
+| tmgain | 4 | 1437 | 306-428 |
+| gain | 4 | 1264 | 278-357 |
+| wake | 4 | 1222 | 255-367 |
+| wcomp_vos | 14 | 523 | 34-45 |
+| the other seven | 16 | 393 | 0-98 |
 
 ### The previous revision
 
@@ -288,7 +312,7 @@ everything that failed is on the list signoff/pending.
     make screen-mismatch  # the screen under 10 samples at tt and at rbcs_ss_hot, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. The clean-clone
-CI runs of this revision are described in section 2 (not signed off). The clean-clone
+CI run of this revision is described in section 2 (commit 1d7a0f3: SIGNOFF PASS). The clean-clone
 run of the previous revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
 niced crossing runs and, for its first minutes, two runs of the model bench's exploration,
 so its wall time is no clean measure. It exited 0 after 4022 s (67 minutes): 215 pytest

@@ -74,14 +74,14 @@ in signoff/pending until their benches exist.
 
 | ID | failing case | severity | fix | shown by | last run | result |
 |---|---|---|---|---|---|---|
-| G1 | the IF level followed the passives, the supply and iref's value: vce_active 1.497 V at ss, 3.6 V, -40 C (1.540 V with iref 5 % high) while the top of the same swing missed dclin at a crossing | high | a common-mode loop (ip/zm_ifcm.sp) holds the IF nodes at vcc - D through the bleed, D = k (VBE + (R_D/R_E) VT ln 16) from rppd ratios, flat over temperature; the bleed gates are held at vss in power-down so the IF nodes wake from above (design notes 92-95); iref's tolerance, +-5 %, in the datasheet | vce_active, vce_active_iref (iref 5 % low and high at ss, 3.6 V, -40 C), dc_linearity_iref (ss_hot), ifcm_phase_margin (benches/ifcm_loop.sp), wake, wake_up_rfcm_load, pd_current | the clean-clone CI run of commit e3f48ac (four corners, 10 samples, schematic with the core extracted); ngspice runs of the vce_trim decks of samples 1, 7 and 8 with the netlist of commit 47b8166 | partly met: vce_active 1.352-1.397 V in every state but one, iref's ends included (target 1.40 V); 1.421 V at ff_cold, -40 C is limiter stage 2 on wake, a miss of the target (design note 97); dclin 0.639 % worst of the corners, 0.823 % of 10 samples, 0.571/0.775 % at iref's ends; held codes 0.882/0.929 %; loop phase margin 74.3-78.7 degrees, DC loop gain 34.8-38.3 dB, 0.65-0.90 mA; wake 39.4-46.7 ns; that CI run failed in sample 7, whose trim trial at 85 C gave no DC point (design note 100); mended in 47b8166, shown by ngspice runs, not yet by a CI run |
+| G1 | the IF level followed the passives, the supply and iref's value: vce_active 1.497 V at ss, 3.6 V, -40 C (1.540 V with iref 5 % high) while the top of the same swing missed dclin at a crossing | high | a common-mode loop (ip/zm_ifcm.sp) holds the IF nodes at vcc - D through the bleed, D = k (VBE + (R_D/R_E) VT ln 16) from rppd ratios, flat over temperature; the bleed gates are held at vss in power-down so the IF nodes wake from above (design notes 92-95); iref's tolerance, +-5 %, in the datasheet | vce_active, vce_active_iref (iref 5 % low and high at ss, 3.6 V, -40 C), dc_linearity_iref (ss_hot), ifcm_phase_margin (benches/ifcm_loop.sp), wake, wake_up_rfcm_load, pd_current | the clean-clone CI run of commit 1d7a0f3 (four corners, 10 samples, schematic with the core extracted) | met: vce_active 1.352-1.397 V in every state but one, iref's ends included (target 1.40 V); 1.421 V at ff_cold, -40 C is limiter stage 2 on wake, a miss of the design target within the specification's 1.5 V (design note 97); dclin 0.639 % worst of the corners, 0.824 % of 10 samples, 0.571/0.776 % at iref's ends; held codes 0.884/0.930 %; loop phase margin 74.3-78.7 degrees, DC loop gain 34.8-38.3 dB; wake 39.4-46.6 ns; vce_trim 1.114-1.204 V (search) and 1.200-1.272 V (screen) in 10 of 10 samples (the CI run of e3f48ac had no DC point in sample 7; design note 100) |
 | crossing | dclin 1.957 % at best-case passives with slow devices, 3.0 V, -40 C (the top of the IF swing) | medium | the IF level of G1: at +208 mV the rising IF node now stops 0.30 V below vcc there (0.21 V before) | dclin (with dc_linearity_iref), vce_trim, gain, tmgain and wake at the six crossings (doc/crossings.md, section 1) | `make -j 6 crossings` of commit ea790c3, schematic with the core extracted (three vce_trim runs repeated with `signoff sim`, crossings.md) | met: dclin 0.350 % at rbcs_ss_cold (1.957 % before), 0.843 % worst (rwcs_ff_hot, iref 5 % high); gain 8.74 dB, switching factor -0.166 to -0.495 dB, wake 40.4-46.8 ns, vce_trim 1.113-1.270 V at every crossing |
 | G2 | 3 pF on iref delays the sinks on wake (103.2 ns at tt) and, after a long power-down, its charge lands on nref (138.1 ns) | high | not built yet | vce and wake with a realistic capacitance on iref | none | pending (signoff/pending, review-G2) |
 | G3 | a reference on a rail above vcc conducts through the switch's PMOS half in power-down (28.3 uA) | high | not built yet | ipd with the reference above vcc and with vcc absent | none | pending (review-G3) |
 | G4 | the screen's lower edge does not cover the part's own gain drift to its worst operating condition (0.30 dB at tt) | medium | not built yet | gain at each corner's process at 27 C, 3.3 V against its worst condition | none | pending (review-G4) |
 | G5 | the comparator misses its block bench at worst-case passives, fast devices, 3.0 V, -40 C | medium | not traced yet | blk_wcomp at every corner and crossing | `make crossings` of revision 7dfd2b3 | pending (crossings-wcomp) |
 | G6 | five crossing runs of the last record gave no figure | medium | `make crossings` run apart from CI; the three vce_trim runs that stopped were run again | doc/crossings.md | `make -j 6 crossings` of commit ea790c3 (dclin, vce_trim, gain, tmgain, wake) | partly met: those five benches have a figure at every crossing; function, the screen, trim and the block benches are not rerun since the loop (review-G6) |
-| G7 | CI took 64 minutes against 45 budgeted | medium | not built yet | the CI wall time and per-bench times in the README | the CI run of README section 5 | pending (review-G7) |
+| G7 | CI took 64 minutes against 45 budgeted | medium | partly built: each fault aimed at a row of one run, the project's rows in the order of their runs' length (design note 103) | the CI wall time and per-bench times in the README | the clean-clone CI run of commit 1d7a0f3 (README section 2) | pending (review-G7): 5597 s (93 minutes; 7921 s in the run of e3f48ac), spec stage 4126 s bound by CPU (32850 s of runs on 8 cores), faults 1446 s; each bench's summed run time in the README, not yet each corner's and each fault's |
 | G8 | the RF input's common-mode range is not stated; the test-mode gain moves -0.35/+0.44 dB with the driver 100 mV off rfcm at ss_cold | medium | not built yet | gain, dclin and vce with the driver's level at the range's ends | none | pending (review-G8) |
 
 ## 5. The I/Q pair plan (Q1-Q5)
