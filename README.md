@@ -255,6 +255,18 @@ The top subcircuit's pins are given in the following table.
 | thhp, thhn, thlp, thln | upper and lower window thresholds, differential, near the IF common mode |
 | above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
 
+Each control has a bench that shows it acting; the figures are those of the clean-clone
+CI run of commit 1d7a0f3 (schematic with the drawn core extracted), as given in the
+following table. sel belongs to the I/Q pair, which is not built yet (signoff/pending).
+
+| control | bench: what it shows | figure |
+|---|---|---|
+| en | wake: the IF common mode settles after en rises; ipd: with en low the part draws leakage only, in three control states (tm and the trims high) | wake 39.4-46.6 ns; pd_current 0.084 uA at most, 14.95 mA active (iact) |
+| tm | tmgain: the test-mode DC gain against the RF gain; function: zm_seq raises tm for each sequence and the verdicts follow | switching factor -0.376 to -0.286 dB; function 0 errors |
+| pol | dclin: the DC transfer at pol 1 and pol 0 has opposite slopes | gain 4.892 and -4.892 at tt; 5.029 and -5.030 in sample 4 |
+| strobe | function: the verdicts change only at strobe (planted strobe_shifter_stuck fails function_tt); blk_wcomp (`make blocks`): decision after the edge | 0 errors at every corner; fault caught |
+| trim5..trim0 | trim: all 64 codes walked, each bit's step against its weight, the IF output's direction; planted trim_reference_open fails trim_reach | reach 44.7-83.0 mV; bit error 0.089 LSB (0.242 LSB under mismatch); no reversal |
+
 ## 4. Trim and test procedure
 
 The tester trims each part once, at 27 C and 3.3 V, with zm_seq holding test mode (hold =
@@ -273,8 +285,9 @@ The gain screen then uses the comparator. A part passes when its test-mode DC ga
 change of s (ifp - ifn) from zero RF (s = +1 at pol = 1, -1 at pol = 0), lies in
 [4.227, 5.8] at +150, -150 and +100 mV at the pins. The lower edge is a part with exactly
 the specification's 8 dB of conversion gain, 10^((8 + 3.92 + 0.6)/20), with 0.6 dB of
-guard for the switching factor; the upper edge lies about 9 % above the highest DC gain
-over corners and crossings. Each window lies around the part's own reading s v0_pol, so
+guard for the switching factor; the upper edge lay about 9 % above the highest DC gain
+over corners and crossings when it was set, before the IF loop (5.07 V/V at most at the
+corners in the CI run of 1d7a0f3). Each window lies around the part's own reading s v0_pol, so
 the part's offset after the trim drops out, and is moved inwards by 0.5 % of the level,
 10 mV for the comparator's offset and 1 mV for the reading. The sequencer (rtl/zm_seq.sv,
 on vdd12, 50 MHz clock) runs each level at both polarities: the tester sets the level and

@@ -87,10 +87,11 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
 - A board may decouple rfcm with up to 80 pF beside a 3 pF pad and a 5 pF driver input
-  behind 100 ohm: the wake then takes 56.9 to 97.1 ns (wake_rfcm, row wake_up_rfcm_load,
-  four corners, `signoff sim`); 90 pF read 108.0 ns at tt.
-- The trim DAC settles 11 to 22 ns after en (trim bench, four corners and ten tt samples,
-  in the CI run named in section 7).
+  behind 100 ohm: the wake then takes 42.9 to 53.1 ns (wake_rfcm, row wake_up_rfcm_load,
+  four corners, CI run of 1d7a0f3); 90 pF read 108.0 ns at tt in a `signoff sim` before
+  the IF loop, not rerun since.
+- The trim DAC settles 12.7 to 21.2 ns after en (trim bench, four corners and ten tt
+  samples, CI run of 1d7a0f3).
 
 ## 5. Trim procedure
 
@@ -98,7 +99,8 @@ The tester trims each part once, at 27 C and 3.3 V, with zm_seq holding test mod
 the LO pins open, hold = 1, and hold_pol as each step needs; from the next clock edge
 zm_seq holds tm = 1 and pol = hold_pol with strobe low. The tester keeps the trim pins,
 the RF source around rfcm and a voltmeter on ifp - ifn, and reads each level 200 ns after
-setting it (the IF output settles with a time constant near 11 ns). The search runs in
+setting it (the IF output settles with a time constant near 11 ns, an estimate made
+before the IF loop; the IF pole of the model bench is 65-143 MHz, CI run of 1d7a0f3). The search runs in
 two phases, given in the following table.
 
 | phase | trials | RF (pins) | hold_pol | reading | keeps |
@@ -115,27 +117,31 @@ twenty readings suffice. The code is held at every temperature and supply afterw
 benches/trim_search.inc is this procedure as DC analyses; `make trim-seq` runs it with
 zm_seq co-simulated in hold mode and finds the same code as the DC search on the nominal
 part (31) and in four mismatch samples (30, 25, 34, 28; tt, schematic with the core
-extracted). Range +-31.5 mV at the lower-pair bases (1 mV a code); one code moves the IF
-offset by k_trim_mv of the model bench (about -33 mV at tt).
+extracted; a record of commit 76ee362, before the IF loop, not rerun since). Range +-31.5 mV
+at the lower-pair bases (1 mV a code); one code moves the IF offset by k_trim_mv of the
+model bench (-34.1 mV at tt, CI run of 1d7a0f3).
 
 ## 6. Test-mode procedure and the sequencer's timing
 
 A part passes when its test-mode DC gain G at the RF pins lies in [4.227, 5.8], G being the
 change of s (ifp - ifn) from zero RF, with s = +1 at pol = 1 and -1 at pol = 0. The lower
 edge is a part with exactly the specification's 8 dB of conversion gain,
-10^((8 + 3.92 + 0.6)/20); the upper edge lies about 9 % above the highest DC gain over
-corners and crossings. The guards move each edge inwards, as given in the following table.
+10^((8 + 3.92 + 0.6)/20); the upper edge lay about 9 % above the highest DC gain over
+corners and crossings when it was set, before the IF loop (the highest at the corners in
+the CI run of 1d7a0f3 is 5.07 V/V, ss_cold, model bench). The guards move each edge inwards, as given in the following table.
 
 | guard | size | covers |
 |---|---|---|
-| switching factor | 0.6 dB in the lower edge | -0.36 to -0.25 dB over the corners (row switching_factor), -0.48 dB at the crossing of best-case passives with slow devices at 85 C, and the tone run's own spread |
+| switching factor | 0.6 dB in the lower edge | -0.38 to -0.29 dB over the corners (row switching_factor, CI run of 1d7a0f3), -0.17 to -0.50 dB at the six crossings (`make crossings` of ea790c3), and the tone run's own spread |
 | RF level | 0.5 % of the level | the tester's source and the pin divider |
 | comparator | 10 mV at the IF pins | rows wcomp_offset and wcomp_offset_mismatch |
 | reading | 1 mV | the tester's zero-RF readings and threshold sources |
 
 Each window lies around the part's own zero-RF reading at its polarity (s v0_pol, taken at
-the end of the trim), so the part's test-mode offset after the trim, -28 to +42 mV at tt
-over ten samples with the two polarities up to 41 mV apart, drops out of the screen. The
+the end of the trim), so the part's test-mode offset after the trim (-28 to +42 mV at tt
+over ten samples, the two polarities up to 41 mV apart, in a `signoff sim` of screen
+before the IF loop) drops out of the screen. In the CI run of 1d7a0f3 the screen's worst
+margin was 41.3 mV in ten samples at tt, 53.2 mV on the nominal part. The
 thresholds are set 0.31 % high, since the comparator's summing chains load the tester's
 50 ohm sources. The levels are given in the following table.
 
@@ -147,8 +153,9 @@ thresholds are set 0.31 % high, since the comparator's summing chains load the t
 | 3 | 0, then 1 | +100 mV | s v0_pol + [0.4358, 0.5661] | pass_pol0, pass_pol1 |
 
 The full-scale level is 150 mV rather than the DC transfer's 200 mV: at 200 mV a trimmed
-part's IF follower reached 1.4998 V (vce_trim, tt, 3.6 V, 85 C, 10 samples), at the edge
-of the 1.5 V that an npn13G2 may hold.
+part's IF follower reached 1.4998 V (vce_trim, tt, 3.6 V, 85 C, 10 samples, before the IF
+loop; design note 81), at the edge of the 1.5 V that an npn13G2 may hold. At +-150 mV the
+screen's states read 1.272 V at most (row vce_screen_mismatch, CI run of 1d7a0f3).
 
 For each level the tester sets the RF level and the pol-0 thresholds, then pulses start;
 2 ns after the edge at which pol flips it sets the pol-1 thresholds. The sequencer does
@@ -175,7 +182,8 @@ settle is the tester's count (8 bits, 0 to 255); each wait before a strobe lasts
 cycles of 20 ns. It must cover the IF output's settling within 5 mV after tm rises with a
 new RF level and after pol flips. The function bench run with settle = 4 (`make
 seq-settle`, benches/settle.toml, bench function_settle4, schematic with the core
-extracted, with the earlier +-200 mV levels and before the zero-RF readings) measured,
+extracted, with the earlier +-200 mV levels, before the zero-RF readings and before the
+IF loop; not rerun since) measured,
 slowest of its six sequences:
 
 | corner | after tm rises | after pol flips |
@@ -206,46 +214,56 @@ iip3 and model_agreement are the model's (view model, parameters from the same c
 the seq rows are the sequencer's (logic: Icarus, and the stock flow at its slow and fast
 Liberty).
 
-The two generated tables below are still those of the clean-clone CI run of commit
-7839387, the previous revision, because the CI run of this revision (commit fbab67b) had
-not finished when this datasheet was written. This revision's figures, read from that
-run's logs, are in the README, section 2; the new rows (vce_trim_search, vce_screen and
-their mismatch rows, screen_mismatch, wake_up_rfcm_load) appear there only.
+The two generated tables below are those of the clean-clone CI run of commit 1d7a0f3
+(README, section 2).
 
 <!-- rows: begin -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | checks failed | 0 |  |  |  | schematic, core extracted |
 | function | <= 0 | checks failed | 0 | 0 | 0 | 0 | schematic, core extracted |
-| conversion_gain | >= 8 | dB | 9.638 | 9.973 | 9.222 | 9.832 | schematic, core extracted |
-| dc_linearity | <= 1 | % | 0.4819 | 0.4435 | 0.5726 | 0.5306 | schematic, core extracted |
-| dc_linearity_mismatch | <= 1 | % | 0.5648 |  |  |  | schematic, core extracted |
-| switching_factor | -1 to 1 | dB | -0.3606 | -0.2545 | -0.3175 | -0.3396 | schematic, core extracted |
-| wake_up | <= 100 | ns | 22.45 | 21.81 | 18.94 | 18.4 | schematic, core extracted |
-| pd_current | <= 1 | uA | 0.03143 | 0.02635 | 0.02635 | 0.05388 | schematic, core extracted |
-| active_current | <= 17 | mA | 14.08 |  |  |  | schematic, core extracted |
-| vce_active | <= 1.5 | V | 1.439 | 1.481 | 1.481 | 1.384 | schematic, core extracted |
-| vce_powerdown | <= 1.5 | V | 1.218 | 1.22 | 1.22 | 1.195 | schematic, core extracted |
-| iip3 | >= 0 | dBm | 19.13 | 20.81 | 17.85 | 18.99 | model |
-| model_agreement | -1 to 1 | dB | 0.3423 | 0.2282 | 0.2588 | 0.3471 | model |
-| nf_dsb (stretch) | <= 18 | dB | 27.01 | 26.88 | 27.94 | 25.77 | schematic, core extracted |
-| if_offset (stretch) | -20 to 20 | mV | -80.33 |  |  |  | schematic, core extracted |
+| conversion_gain | >= 8 | dB | 9.506 | 9.89 | 9.063 | 9.767 | schematic, core extracted |
+| dc_linearity | <= 1 | % | 0.5365 | 0.3356 | 0.6391 | 0.445 | schematic, core extracted |
+| dc_linearity_mismatch | <= 1 | % | 0.8237 |  |  |  | schematic, core extracted |
+| switching_factor | -1 to 1 | dB | -0.3757 | -0.2856 | -0.3017 | -0.3298 | schematic, core extracted |
+| wake_up | <= 100 | ns | 42.72 | 42.46 | 46.65 | 39.38 | schematic, core extracted |
+| pd_current | <= 1 | uA | 0.05428 | 0.04516 | 0.04516 | 0.08352 | schematic, core extracted |
+| active_current | <= 17 | mA | 14.95 |  |  |  | schematic, core extracted |
+| vce_active | <= 1.5 | V | 1.387 | 1.391 | 1.391 | 1.421 | schematic, core extracted |
+| vce_powerdown | <= 1.5 | V | 1.222 | 1.233 | 1.233 | 1.218 | schematic, core extracted |
+| iip3 | >= 0 | dBm | 15.63 | 15.18 | 14.19 | 18.24 | model |
+| model_agreement | -1 to 1 | dB | 0.3465 | 0.2389 | 0.2294 | 0.3241 | model |
+| nf_dsb (stretch) | <= 18 | dB | 27.07 | 26.91 | 27.99 | 25.83 | schematic, core extracted |
+| if_offset (stretch) | -20 to 20 | mV | -31.37 |  |  |  | schematic, core extracted |
 | seq_bench | <= 0 | failures | 0 |  |  |  | logic |
 | seq_reset | <= 0 | outputs | 0 |  |  |  | logic |
 | seq_routed | <= 0 | violations | 0 |  |  |  | logic |
-| seq_setup | >= 0 | ns | 7.786 |  |  |  | logic |
-| seq_hold | >= 0 | ns | 0.0957 |  |  |  | logic |
-| trim_reach | >= 27 | mV | 62.8 | 56.48 | 81.76 | 43.89 | schematic, core extracted |
-| trim_bits | <= 0.5 | LSB | 0.06045 | 0.07965 | 0.04047 | 0.08933 | schematic, core extracted |
-| trim_bits_mismatch | <= 0.5 | LSB | 0.2306 |  |  |  | schematic, core extracted |
-| trim_monotonic | <= 1 | LSB | 0.4287 |  |  |  | schematic, core extracted |
+| seq_setup | >= 0 | ns | 7.71 |  |  |  | logic |
+| seq_hold | >= 0 | ns | 0.1016 |  |  |  | logic |
+| wake_up_rfcm_load | <= 100 | ns | 46.78 | 48.18 | 53.07 | 42.87 | schematic, core extracted |
+| ifcm_phase_margin | >= 45 | deg | 76.25 | 77.78 | 74.34 | 78.71 | schematic, core extracted |
+| ifcm_loop_gain | >= 20 | dB | 37 | 36.39 | 38.26 | 34.77 | schematic, core extracted |
+| vce_active_iref | <= 1.5 | V |  | 1.397 |  |  | schematic, core extracted |
+| dc_linearity_iref | <= 1 | % |  |  | 0.7756 |  | schematic, core extracted |
+| vce_trim_search | <= 1.5 | V | 1.18 | 1.234 | 1.234 | 1.117 | schematic, core extracted |
+| vce_trim_search_mismatch | <= 1.5 | V | 1.204 |  |  |  | schematic, core extracted |
+| vce_screen | <= 1.5 | V | 1.247 | 1.254 | 1.254 | 1.233 | schematic, core extracted |
+| vce_screen_mismatch | <= 1.5 | V | 1.272 |  |  |  | schematic, core extracted |
+| screen_mismatch | <= 0 | verdicts failed | 0 |  |  |  | schematic, core extracted |
+| screen_tt | <= 0 | verdicts failed | 0 |  |  |  | schematic, core extracted |
+| dc_linearity_held_cold | <= 1 | % | 0.8839 |  |  |  | schematic, core extracted |
+| dc_linearity_held_hot | <= 1 | % | 0.9302 |  |  |  | schematic, core extracted |
+| trim_reach | >= 27 | mV | 63.86 | 57.39 | 82.99 | 44.66 | schematic, core extracted |
+| trim_bits | <= 0.5 | LSB | 0.06026 | 0.07942 | 0.04004 | 0.08887 | schematic, core extracted |
+| trim_bits_mismatch | <= 0.5 | LSB | 0.2419 |  |  |  | schematic, core extracted |
+| trim_monotonic | <= 1 | LSB | 0.4792 |  |  |  | schematic, core extracted |
 | trim_output_monotonic | <= 0 | steps | 0 | 0 | 0 | 0 | schematic, core extracted |
-| dc_linearity_held_cold | <= 1 | % | 0.6098 |  |  |  | schematic, core extracted |
-| dc_linearity_held_hot | <= 1 | % | 0.6774 |  |  |  | schematic, core extracted |
 | wcomp_offset | <= 10 | mV | 0.08 | 0.082 | 0.084 | 0.074 | schematic, core extracted |
 | wcomp_offset_mismatch | <= 10 | mV | 3.471 |  |  |  | schematic, core extracted |
+| iip3_tt | >= 0 | dBm | 15.63 |  |  |  | model |
+| model_agreement_tt | -1 to 1 | dB | 0.3465 |  |  |  | model |
 
-Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit 7839387, whose circuits and benches this revision keeps (its verdict: SIGNOFF OPEN).
+Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit 1d7a0f3 (its verdict: SIGNOFF PASS).
 <!-- rows: end -->
 
 ### The model against the transistors
@@ -260,19 +278,22 @@ test-mode DC transfer; the transistor conversion gain is over one IF period (60-
 <!-- model: begin -->
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| test-mode DC gain G at the RF pins | V/V | 4.98 | 5.108 | 4.725 | 5.08 |
-| cubic coefficient C3 | 1/V^2 | -0.162 | -0.1103 | -0.2168 | -0.1675 |
-| IF pole F_IF | MHz | 100.7 | 101.6 | 70.57 | 155.7 |
-| wake time T_WAKE | ns | 21.26 | 20.31 | 19.25 | 17.44 |
-| offset ahead of the quad V_LO (mid code) | mV | -15.82 | -14.43 | -18.8 | -12.05 |
-| IF offset per trim code K_TRIM | mV | -33.71 | -31.5 | -39.09 | -26.54 |
-| conversion gain, transistors, -30 dBm, 60-160 ns | dB | 9.638 | 9.973 | 9.222 | 9.832 |
-| conversion gain, model, same tone | dB | 9.98 | 10.2 | 9.481 | 10.18 |
-| model less transistors (row model_agreement) | dB | 0.3423 | 0.2282 | 0.2588 | 0.3471 |
-| IIP3, model, two tones 1 MHz apart (row iip3) | dBm | 19.13 | 20.81 | 17.85 | 18.99 |
-| IM3 against level between the two tone levels | dB/dB | 3 | 3 | 3 | 3 |
+| test-mode DC gain G at the RF pins | V/V | 4.914 | 5.072 | 4.635 | 5.032 |
+| cubic coefficient C3, mixing, from the RF two-tone | 1/V^2 | -0.3607 | -0.4 | -0.5009 | -0.1988 |
+| cubic coefficient C3_DC, test mode, from the DC transfer | 1/V^2 | -0.1831 | -0.0668 | -0.2492 | -0.1301 |
+| IM3 of the RF two-tone behind C3 (tones 10 MHz apart) | dBc | -45.56 | -44.75 | -42.35 | -51.1 |
+| IF pole F_IF | MHz | 92.57 | 93.05 | 65.06 | 142.9 |
+| wake time T_WAKE | ns | 42.32 | 41.54 | 45.59 | 39.24 |
+| offset ahead of the quad V_LO (mid code) | mV | -16.02 | -14.62 | -18.86 | -12.26 |
+| IF offset per trim code K_TRIM | mV | -34.13 | -31.87 | -39.21 | -26.97 |
+| conversion gain, transistors, -30 dBm, 60-160 ns | dB | 9.506 | 9.89 | 9.063 | 9.767 |
+| conversion gain, model, same tone | dB | 9.853 | 10.13 | 9.293 | 10.09 |
+| model less transistors (row model_agreement) | dB | 0.3465 | 0.2389 | 0.2294 | 0.3241 |
+| IIP3, model, two tones 1 MHz apart (row iip3) | dBm | 15.63 | 15.18 | 14.19 | 18.24 |
+| IIP3 that the DC cubic alone would give | dBm | 18.62 | 23 | 17.28 | 20.11 |
+| IM3 against level between the two tone levels | dB/dB | 2.998 | 2.998 | 2.996 | 2.998 |
 
-Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit 7839387, whose circuits and benches this revision keeps (its verdict: SIGNOFF OPEN).
+Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit 1d7a0f3 (its verdict: SIGNOFF PASS).
 <!-- model: end -->
 
 ### Curves
@@ -323,8 +344,9 @@ sequencer routed by the stock flow (`make flow`, doc/seq-flow.md):
 - Not simulated: ESD and pads, the package and bond wires, supply and ground bounce, LO
   leakage and image rejection, aging.
 - The IIP3 row is the model's, its mixing cubic taken at each corner from a transistor
-  two-tone 10 MHz apart in the model bench; the DC transfer's cubic, 2.3 times smaller at
-  tt, serves test mode only. `make twotone` (tt, tones 1 MHz apart, three levels 6 dB
+  two-tone 10 MHz apart in the model bench; the DC transfer's cubic, about half of it at
+  tt (-0.18 against -0.36 per V^2, CI run of 1d7a0f3), serves test mode only. `make twotone` (tt, tones 1 MHz apart, three levels 6 dB
   apart, doc/twotone.md) gives 15.96 dBm at -6.2 dBm with IM3 slopes of 2.90 and 3.11
-  dB/dB; the model bench gives 15.47 dBm at tt (`signoff sim`, schematic with the core
-  extracted). The transistor two-tone was run at tt only.
+  dB/dB (a record made before the IF loop, not rerun since); the model bench gives 15.63
+  dBm at tt (CI run of 1d7a0f3, schematic with the core extracted). The transistor
+  two-tone was run at tt only.

@@ -755,3 +755,13 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     stepping (no convergence), and nodesets of the ten level shifters' states (2446
     iterations). Plain Newton without stepping reports NaN in the HBT model's
     temperature limiting function and falls back to the transient operating point.
+
+104. **Row vce_active_iref held the tolerance's ends at ss_cold alone, while vce_active is
+    worst at ff_cold (1.421 V, -40 C, 3.6 V: limiter stage 2 on wake; CI run of
+    1d7a0f3).** The row's corner was taken from the finding it answers (the IF level
+    at ss, 3.6 V, -40 C, review G1); once the loop held the IF level, the worst state
+    moved to the limiter on wake at ff_cold, and the row no longer looked there. Fix:
+    the row runs at ss_cold and ff_cold. `signoff sim` of vce at ff_cold, -40 C, 3.6 V
+    (commit 81e842e's netlist, core extracted): 1.4247 V with iref 5 % low, 1.4188 V
+    with iref 5 % high, within the specification's 1.5 V and above the 1.40 V design
+    target (signoff/pending, vce-target; note 97).
