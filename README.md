@@ -58,7 +58,7 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ### This revision: the IF common-mode loop
 
-The IF level is now held by zm_ifcm (design notes 92-103). The clean-clone CI run of
+The IF level is now held by zm_ifcm (design notes 92-104). The clean-clone CI run of
 commit 1d7a0f3 (8 cores, an empty HOME, nothing beside it; exit 0, SIGNOFF PASS for
 core.toml and zanda_mixer.toml, spec 40 of 40 items, faults 8 of 8 caught) gave, at the
 four corners, schematic with the drawn core extracted (each figure as signoff printed it
@@ -82,6 +82,17 @@ and vce_screen_mismatch (sample 7 gave no DC point at code 48, pol 0); self-heat
 off in the dVBE cell's 16 Qb as well as the reference chain's two diodes (design note
 100). At the six range crossings, dclin, vce_trim, gain, tmgain and wake are met
 (doc/crossings.md, section 1; netlist of ea790c3).
+
+The clean-clone CI run of commit e943706 (the same circuits; row vce_active_iref held at
+ff_cold as well as ss_cold, design note 104; 8 cores, an empty HOME, nothing beside it)
+also ended in SIGNOFF PASS for both configurations: spec 40 of 40 items, faults 8 of 8
+caught. Every figure above came out the same to its last printed digit, and
+vce_active_iref read 1.4247 V (ff_cold, -40 C, 3.6 V, iref 5 % low; 1.4188 V with iref
+5 % high; 1.3846-1.3968 V at ss_cold). That is within the specification's 1.5 V and above the 1.40 V design target
+(signoff/pending, vce-target). That run took 7357 s (123 minutes; spec stage 5756 s,
+faults 1564 s). Its runs were about 1.4 times as long as the same runs in the CI run of
+1d7a0f3 (offset 6749 s against 4749 s summed), on the same machine with nothing
+beside it, so the wall time of one run is no exact measure.
 
 The CI run took 5597 s (93 minutes): core.toml about 1 minute, the spec stage 4126 s and
 the faults stage 1446 s. That is over the 45 minutes budgeted (review G7). The CI run of
@@ -191,9 +202,9 @@ lower pair share one 2 x 8 common-centroid array; the converter pair and the qua
 rows; RY and RL are each a pair between two dummies tied to vss. signoff/core.toml (kind
 analog) finds no DRC violation and an LVS match of 28 devices and 17 ports, and holds the
 cell alone to the dc_linearity limit in test-mode conditions (benches/core_dclin.sp, ideal
-bias and LO-level stand-ins, extracted, capacitance only); its last line in the CI run
-was SIGNOFF PASS. The figures below are from that run (static DC sweep over +-200 mV,
-extracted view).
+bias and LO-level stand-ins, extracted, capacitance only); its last line in the clean-clone CI run
+of commit 1d7a0f3 was SIGNOFF PASS. The figures below are from that run (static DC sweep
+over +-200 mV, extracted view).
 
 | corner | core_dclin.dev_pct_fs | limit |
 |---|---|---|
@@ -207,12 +218,13 @@ sim`, tt, before the trim and comparator work).
 
 ![zm_core layout](doc/zm_core_layout.png)
 
-The range crossings that the four corners do not hold are recorded in doc/crossings.md
-(`make crossings`, outside CI). dclin misses at best-case passives with slow devices at
-3.0 V and -40 C (1.957 %; three attempts recorded in design note 83), and the
-comparator's block bench misses at worst-case passives with fast devices at 3.0 V and
--40 C; both stand in signoff/pending. Five runs of this revision's crossings gave no
-figure (a time-out beside the CI run) and are named there.
+The range crossings are recorded in doc/crossings.md (`make crossings`, outside CI).
+With the IF loop, dclin, vce_trim, gain, tmgain and wake are met at the six crossings
+(`make -j 6 crossings` of commit ea790c3; dclin 0.350 % at best-case passives with slow
+devices, 3.0 V, -40 C, where it read 1.957 % before). The comparator's block bench
+misses at worst-case passives with fast devices at 3.0 V and -40 C (a record of revision
+7dfd2b3); function, the screen, trim and the block benches are not rerun at the crossings
+since the loop. Both stand in signoff/pending (crossings-wcomp, review-G6).
 
 ### Planted faults
 
