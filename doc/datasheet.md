@@ -82,7 +82,8 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
 - en rising: the limiter and cascodes wake in order; the IF common-mode loop (zm_ifcm)
   holds the IF nodes at vcc - 0.85 V through the bleed, whose gates are held at vss in
   power-down, so the IF nodes come down to their level from vcc and never undershoot it;
-  the IF common mode is within 10 mV of its final value after the time in row wake_up
+  the IF common mode, averaged over one LO period, is within 10 mV of its final value
+  after the time in row wake_up
   (limit 100 ns). The model's common mode
   relaxes exponentially from its power-down level so that it reaches 10 mV at the same time
   (figure t_wake_ns of the model bench).
