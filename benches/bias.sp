@@ -20,7 +20,7 @@ Rsn   rfcm  rfn 50
 
 .control
 set num_threads=1
-save v(vcc) v(xdut.vls) v(xdut.ifnp) v(xdut.ifnn) v(xdut.xlo.top1) v(xdut.xlo.top2)
+save v(vcc) v(xdut.vls) v(xdut.ifnp) v(xdut.ifnn) v(xdut.xlo.top1) v(xdut.ltop)
 + v(xdut.xcore.e5) v(xdut.xcore.e6) v(xdut.emid) v(xdut.xbias.hc) v(xdut.vcasq)
 + v(xdut.xrfcm.hrep) v(xdut.xrfcm.nrep) v(xdut.xbias.s2) v(xdut.tail) v(iref) i(Vref)
 tran 1n 100n 0 1n uic
@@ -30,7 +30,7 @@ meas tran vls_v      find v(xdut.vls) at=$&tread
 meas tran ifnp_v     find v(xdut.ifnp) at=$&tread
 meas tran ifnn_v     find v(xdut.ifnn) at=$&tread
 meas tran top1_v     find v(xdut.xlo.top1) at=$&tread
-meas tran top2_v     find v(xdut.xlo.top2) at=$&tread
+meas tran top2_v     find v(xdut.ltop) at=$&tread
 meas tran e5_v       find v(xdut.xcore.e5) at=$&tread
 meas tran e6_v       find v(xdut.xcore.e6) at=$&tread
 meas tran emid_v     find v(xdut.emid) at=$&tread

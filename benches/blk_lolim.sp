@@ -32,7 +32,7 @@ Rfp  pfp lop 1e12
 Rfn  pfp lon 1e12
 
 *---- device under test ---------------------------------------
-X1 lop lon loqp loqn t1 t2 tmh polh enh vcc 0 zm_lolim
+X1 lop lon loqp loqn t1 t2 top2 tmh polh enh vcc 0 zm_lolim
 
 *---- quad load: 4 x npn13G2 Nx=2, 2 x 2 mA, 30 fF wires -------
 Vqc  qc 0 {vdd-1.3}
@@ -52,7 +52,7 @@ tran 2p 50n 0 2p
 let vd   = v(loqp) - v(loqn)
 let vd1  = v(x1.o1p) - v(x1.o1n)
 let top1 = v(x1.top1) - v(vcc)
-let top2 = v(x1.top2) - v(vcc)
+let top2 = v(top2) - v(vcc)
 let bias = v(x1.bias) - v(vcc)
 let ivcc = -i(Vcc)
 
@@ -154,7 +154,7 @@ alter @Vtmh[pwl]  = [ 0 0 1n 0 ]
 alter @Vpolh[pwl] = [ 0 $&v(vcc) 1n $&v(vcc) ]
 tran 5p 150n 0 5p
 let vd   = v(loqp) - v(loqn)
-let top2 = v(x1.top2) - v(vcc)
+let top2 = v(top2) - v(vcc)
 let bias = v(x1.bias) - v(vcc)
 let lvl2 = tran1.t2rel - 0.01
 let lvlb = tran1.bsrel - 0.01

@@ -27,10 +27,10 @@ Xrfcm rfp rfn rfcm vls enh vcc vss zm_rfcm
 Xtrim dxp dxn xp xn itrim enh trimh5 trimh4 trimh3 trimh2 trimh1 trimh0 vcc vss zm_trim
 Xcore rfp rfn dxp dxn emid vls xp xn tail loqp loqn qp qn ifnp ifnn vcc vss zm_core
 Xcasc qp qn ifnp ifnn vcasq vbp vcc vss zm_casc
-Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
+Xlo   lop lon loqp loqn t1 t2 ltop tmh polh enh vcc vss zm_lolim
 Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
 Xifcm ifnp ifnn ifcm ifcmg vbp icm tcm enh vccm vss zm_ifcm
-Xpdc  tail emid qp qn rfcm enh vcc vss zm_pdc
+Xpdc  tail emid qp qn rfcm ltop enh vcc vss zm_pdc
 Xcmp  ifp ifn thhp thhn thlp thln polh strobeh tmh tcmp above below vcc vdd12 vss zm_wcomp
 .ends zm_openloop
 
@@ -46,7 +46,9 @@ Cpin  iref  0 3p
 Rload ifp ifn 2k
 Cload ifp ifn 2p
 
-* test mode at zero RF, mid code, LO pins open
+* test mode at zero RF, mid code, LO pins open; the idle levels' transient start of
+* benches/pins.inc does not apply to an AC run (its dc values count)
+.param powered = 1
 .include $ROOT/benches/ctl_test.inc
 Rsp   rfcm  rfp 50
 Rsn   rfcm  rfn 50

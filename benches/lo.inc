@@ -2,10 +2,11 @@
 * lo.inc  2.44 GHz LO, 0.4 V differential peak from 2 x 50 ohm
 *-------------------------------------------------------------------------------
 * AC-coupled through 2 pF: the limiter's input bias recharges them on each wake.
-Vlop  slp   0 sin(0 0.2 2.44g)
+.param lo_amp = 0.2
+Vlop  slp   0 sin(0 {lo_amp} 2.44g)
 Rlp   slp   clp 50
 Clp   clp   lop 2p
-Vlon  sln   0 sin(0 -0.2 2.44g)
+Vlon  sln   0 sin(0 {-lo_amp} 2.44g)
 Rln   sln   cln 50
 Cln   cln   lon 2p
 

@@ -28,10 +28,10 @@ Xrfcm rfp rfn rfcm vls enh vcc vss zm_rfcm
 Xtrim dxp dxn xp xn itrim enh trimh5 trimh4 trimh3 trimh2 trimh1 trimh0 vcc vss zm_trim
 Xcore rfp rfn dxp dxn emid vls xp xn tail loqp loqn qp qn ifnp ifnn vcc vss zm_core
 Xcasc qp qn ifnp ifnn vcasq vbp vcc vss zm_casc
-Xlo   lop lon loqp loqn t1 t2 tmh polh enh vcc vss zm_lolim
+Xlo   lop lon loqp loqn t1 t2 ltop tmh polh enh vcc vss zm_lolim
 Xbuf  ifnp ifnn ifp ifn enh vcc vss zm_ifbuf
 Xifcm ifnp ifnn ifcm ifcm vbp icm tcm enh vcc vss zm_ifcm
-Xpdc  tail emid qp qn rfcm enh vcc vss zm_pdc
+Xpdc  tail emid qp qn rfcm ltop enh vcc vss zm_pdc
 
 * test-mode window comparator
 Xcmp  ifp ifn thhp thhn thlp thln polh strobeh tmh tcmp above below vcc vdd12 vss zm_wcomp

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------
 * zm_lolim.sp  two-stage CML LO limiter
 *-------------------------------------------------------------
-.subckt zm_lolim lop lon loqp loqn t1 t2 tmh polh enh vcc vss
+.subckt zm_lolim lop lon loqp loqn t1 t2 top2 tmh polh enh vcc vss
 
 *---- control logic (sg13_hv, vcc level) ----------------------
 * enb = nand(enh, end), end = enh delayed by about 3 ns: on wake the headers open after
@@ -37,7 +37,8 @@ XMH2  hd2  enb  vcc  vcc  sg13_hv_pmos w=240u l=0.45u ng=24 ad=45.6p as=48.6p pd
 
 * stage-1 top: vcc - 1.34 V from the 1 mA of t1
 XRT1  hd1  top1 vss  rsil w=1u l=191u
-* stage-2 top: vcc - 1.44 V from the 2 mA of t2, tapped at vcc - 1.14 V for the steering high level
+* stage-2 top: vcc - 1.44 V from the 2 mA of t2, tapped at vcc - 1.14 V for the steering high level;
+* zm_pdc holds the quad's collectors to the tail until it is up
 XRT2A hd2  hs   vss  rsil w=2u l=155u
 XRT2B hs   top2 vss  rsil w=2u l=42u
 

@@ -33,7 +33,8 @@ doc/datasheet.md; what is not met is listed in signoff/pending.
     rfcm <-- zm_rfcm (diode top vls, replica, RF bias)                                |
     iref, en --> zm_bias (currents ~ iref R_rppd / R_rsil, gate lines)   zm_wcomp <--+--> above, below
     zm_ifcm: IF common mode (ifnp, ifnn) held at vcc - 0.85 V through the bleed gates of zm_casc
-    zm_pdc: power-down levels of tail, emid, qp, qn        zm_ctl: tm acts only with en
+    zm_pdc: power-down levels of tail, emid, qp, qn (qp, qn to the tail until the limiter is up)
+    zm_ctl: tm acts only with en
     en, tm, pol, strobe, trim5..trim0 (1.2 V) --> zm_lvlup (x10) --> vcc-level controls
 
 The blocks are given in the following table, one hand-written subcircuit a file.
@@ -366,6 +367,7 @@ The project's folders are given in the following table.
 | benches/function_stim.py, benches/trim_stim.py | write function_stim.inc, screen_stim.inc and trim_stim.inc, the schedules of the function, screen and trim benches |
 | benches/screen.sp, benches/screen_tester.inc, benches/screen_meas.py | one part through the tester's trim and screen, the tester's sample-and-hold, the screen's verdicts and margins |
 | benches/vce_trim.sp, benches/vce_track.inc | the largest npn13G2 VCE over every state of the trim search and the screen |
+| benches/vce_wake.sp, benches/vce_wake_rfcm.sp, benches/vce_wake_held.sp | the largest npn13G2 VCE on waking after 40 and 150 ns of power-down, after 1 us with 80 pF on rfcm, and after 1 us with the RF pins held (benches/rf_driver.inc, the DC-coupled driver; benches/vce_window.inc, the VCE over a span) |
 | benches/blocks.toml, benches/crossings.toml, benches/settle.toml, benches/trim_seq.toml | configurations for `make blocks`, `make crossings`, `make seq-settle` and `make trim-seq`, outside CI |
 | benches/model.py, benches/model_*.sp, benches/model_tb.sv | the model bench: block runs, fits, the model in Icarus; benches/model_sweep.py for `make model-sweep` |
 | benches/seq_tb.sv, benches/seq_reset.sv, benches/icarus.sh, benches/zm_seq_cosim.sv | the sequencer's bench around the model, its reset test, the script that runs them in Icarus, its wrapper for d_cosim |

@@ -76,10 +76,17 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
 - Supplies in any order. Without vdd12, en's level shifter reads 0 (PMOS keeper), so the
   part stays powered down (row pd_current holds with vdd12 absent).
 - en = 0: every current source is off and the iref pin is opened inside; the IF outputs rest
-  near vcc, the diode tops follow rfcm down, every npn13G2 carries no more than 1.5 V
-  collector-emitter (row vce_powerdown). The supply current is below 1 uA at 85 C and 3.6 V
-  whatever tm, pol, strobe and trim do (row pd_current).
-- en rising: the limiter and cascodes wake in order; the IF common-mode loop (zm_ifcm)
+  near vcc, and the diode tops, the converter's and lower pair's emitters and the quad's
+  collectors follow rfcm down, which falls through a weak pull-down, or stays up while a
+  DC-coupled driver holds the RF pins. Every npn13G2 carries no more than 1.5 V
+  collector-emitter in power-down (row vce_powerdown) and on the wake that ends it, from
+  power-up (row vce_active) and after a power-down of finite length with rfcm still up:
+  40 and 150 ns (rows vce_wake_40ns and vce_wake_150ns, LO running), 1 us with 80 pF on
+  rfcm (row vce_wake_rfcm_1us) and 1 us with the driver holding the RF pins at the active
+  common mode (row vce_wake_held), each at 3.6 V, -40 and 85 C. The supply current is
+  below 1 uA at 85 C and 3.6 V whatever tm, pol, strobe and trim do (row pd_current).
+- en rising: the limiter and cascodes wake in order, and the quad's collectors stay tied to
+  the tail until the limiter has lifted the quad's bases; the IF common-mode loop (zm_ifcm)
   holds the IF nodes at vcc - 0.85 V through the bleed, whose gates are held at vss in
   power-down, so the IF nodes come down to their level from vcc and never undershoot it;
   the IF common mode, averaged over one LO period, is within 10 mV of its final value

@@ -765,3 +765,48 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     (commit 81e842e's netlist, core extracted): 1.4247 V with iref 5 % low, 1.4188 V
     with iref 5 % high, within the specification's 1.5 V and above the 1.40 V design
     target (signoff/pending, vce-target; note 97).
+
+## 12. The wake from a power-down of finite length
+
+105. **The quad at 1.98 V on waking with rfcm still up (a held-out run: ff_cold, 40 ns
+    of power-down; 1.92 V after a long power-down with the RF pins held at the active
+    common mode).** zm_pdc held the quad's collectors at rfcm through power-down, and
+    rfcm falls only through its weak pull-down (about a microsecond with 8 pF on the
+    pin), or not at all while a DC-coupled driver holds the RF pins. On the next wake the
+    tail sink, on the ng line, can empty the quad's emitters before the limiter lifts the
+    quad's bases, and the collectors are left near 2 V over emitters at 0.06 V. The
+    project's benches never woke from a finite power-down, so new rows do
+    (benches/vce_wake.sp, vce_wake_rfcm.sp, vce_wake_held.sp; each corner's process at
+    3.6 V, -40 and 85 C). At the reported conditions they read 1.416, 1.409, 1.431 and
+    1.457 V before the fix (`signoff sim`, schematic with the core extracted): the order
+    held by about 0.5 ns here, the tail pulling ca and cb down 0.5 ns after the limiter's
+    outputs pass 1 V (the quad at 1.03 V, ff_cold, -40 C, 40 ns). Anything that speeds
+    the ng line reverses it: 3 pF on the iref pin, whose charge lands on nref, gave
+    1.909 V on the quad (exploration, same view). An en driven from a kit buffer on vdd12,
+    or a start from power-up in place of the operating point, did not. Fix: the quad's
+    collectors are tied to the tail, not to rfcm, through 10u switches that stay closed
+    until the limiter's stage-2 top passes about 1 V (qhd = nand(enh, ltop) in zm_pdc,
+    ltop brought out of zm_lolim), so they fall with the tail whichever comes first; in
+    power-down the tail sits at rfcm, so every power-down level is unchanged. The quad
+    then peaks at 0.64 V (1.18 V with the 3 pF), and limiter stage 2 is the largest
+    VCE of three of the four rows. In vce_wake_held it is the converter pair at ss,
+    -40 C: 1.475 V (1.457 V before the fix), when the mid-tail sink pulls the emitters
+    down under collectors that the diode-top header has lifted to 2.46 V while the driver
+    held rfcm up. That is within the specification's 1.5 V and above the 1.40 V design
+    target, and is not mended (signoff/pending, vce-target). Two attempts at ordering the tail itself are not
+    kept: the tail sink on a gate line of its own (a 0.25 mA diode branch), released
+    about 5 ns after en by an RC wait, and the same released by the limiter's top. In
+    both, the cascodes opened over a quad that carried no tail current yet, and their
+    gates' rise lifted the floating collectors by about half of it (qp to 3.3 and 2.8 V,
+    the coupling of note 50): 1.923 V on the quad after 1 us with 80 pF on rfcm (RC
+    wait) and 1.727 V after 40 ns (sensed), both at ff_cold, -40 C.
+106. **The wake benches' numerics.** A DC operating point in power-down with the RF pins
+    held, the state after a power-down of any length, does not converge at ss, 3.6 V,
+    -40 C (gmin and source stepping failed under four option sets), so vce_wake_held runs
+    1 us of power-down with the driver holding its level, in a transient from the active
+    operating point. With the LO absent the two 1 us runs take 0.5 ns steps: against
+    50 ps they read the same peak within 1 mV (ff_cold, -40 C), in 30 s a run. vce_wake
+    keeps the LO and stopped with "timestep too small" at ss, 3.6 V, 85 C, 49 ns into
+    its first wake (trouble named at the rfcm clamp XQcl, the trap of notes 53 and 100);
+    15 ps steps ran through it (1.277 V), and so did self-heating off in XQcl alone,
+    which is not kept: the bench's step touches no other run.
