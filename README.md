@@ -57,7 +57,46 @@ The blocks are given in the following table, one hand-written subcircuit a file.
 
 ## 2. Results
 
-### This revision: the IF common-mode loop
+### This revision: the wake from a power-down of finite length
+
+In power-down the quad's collectors, the tail and the converter's mid-tail ride on rfcm,
+which falls only through a weak pull-down, or stays up while a DC-coupled driver holds the
+RF pins. The quad's collectors are now tied to the tail until the limiter's stage 2 is up
+(zm_pdc), so that on the next wake they fall with the tail whichever of the tail sink and
+the limiter comes first (design note 105). Four rows of the project's own hold the
+largest npn13G2 VCE after en rises at each corner's process, 3.6 V, -40 and 85 C, limit
+1.5 V. Their figures (schematic with the drawn core extracted) are given in the following
+table: before the change from `signoff sim` of each row's corners, after it from the
+clean-clone CI run of commit be4f30f, which read the same figures as `signoff sim`.
+
+| row | power-down before the wake | before | after | largest at |
+|---|---|---|---|---|
+| vce_wake_40ns | 40 ns, LO running | 1.416 V | 1.399 V | limiter stage 2, ff, -40 C |
+| vce_wake_150ns | 150 ns, LO running | 1.409 V | 1.389 V | limiter stage 2, ff, -40 C |
+| vce_wake_rfcm_1us | 1 us, 80 pF on rfcm, LO absent | 1.431 V | 1.412 V | limiter stage 2, ff, -40 C |
+| vce_wake_held | 1 us, RF pins held at the active common mode, LO absent | 1.457 V | 1.475 V | converter pair, ss, -40 C |
+
+In these benches the old order held by about 0.5 ns (the quad at 1.03 V at ff, -40 C
+after 40 ns). A faster bias line reverses it: with 3 pF on the iref pin, whose charge
+lands on the reference on wake, the quad read 1.909 V (exploration run, ff, -40 C,
+3.6 V), and 1.18 V after the change. The converter's 1.475 V and the limiter's 1.41 V miss the 1.40 V design target
+(signoff/pending, vce-target).
+
+The clean-clone CI run of commit be4f30f (8 cores, an empty HOME, nothing beside it)
+exited 0 after 3386 s (56 minutes): core.toml and zanda_mixer.toml each ended in SIGNOFF
+PASS, spec 44 of 44 items in 2690 s and faults 8 of 8 caught in 674 s. Its figures at the
+four corners, each as signoff printed it for its row: function 0 errors at every corner; conversion gain 9.06 dB worst (ss_hot); dclin 0.639 % worst,
+0.824 % of 10 samples; wake 39.4-46.7 ns, 42.9-53.1 ns with 80 pF on rfcm; active current
+14.95 mA; power-down current 0.085 uA at most; vce_active 1.402 V worst (ff_cold, -40 C,
+limiter stage 2 on wake; 1.421 V before), 1.404 V with iref 5 % low; vce_powerdown
+1.233 V. The datasheet's tables (section 7) are from this run. Its 179 spec runs add up
+to 21380 s; the three new benches take 2735 s of them (vce_wake 2272 s in 8 runs,
+vce_wake_held 235 s and vce_wake_rfcm 228 s). The same runs took less time than in the
+CI runs of 1d7a0f3 and e943706 (the offset bench's 20 runs 2746 s, against 4749 and
+6749 s) on the same kind of machine, so the wall time of one run is no exact measure;
+56 minutes is over the 45 budgeted (review G7).
+
+### The previous revision: the IF common-mode loop
 
 The IF level is now held by zm_ifcm (design notes 92-104). The clean-clone CI run of
 commit 1d7a0f3 (8 cores, an empty HOME, nothing beside it; exit 0, SIGNOFF PASS for
@@ -123,7 +162,7 @@ of runs:
 | wcomp_vos | 14 | 523 | 34-45 |
 | the other seven | 16 | 393 | 0-98 |
 
-### The previous revision
+### The revision before the IF loop
 
 Each figure below comes from the `signoff run` of signoff/zanda_mixer.toml in the
 clean-clone CI run of commit fbab67b (section 5), read from its runs' logs: the named
@@ -338,7 +377,7 @@ everything that failed is on the list signoff/pending.
     make screen-mismatch  # the screen under 10 samples at tt and at rbcs_ss_hot, outside CI
 
 .ci/run installs what it uses, runs `make test` and prints signoff/pending. The clean-clone
-CI run of this revision is described in section 2 (commit 1d7a0f3: SIGNOFF PASS). The clean-clone
+CI run of this revision is described in section 2 (commit be4f30f: SIGNOFF PASS). The clean-clone
 run of the previous revision (commit fbab67b, 8 cores, an empty HOME) was started beside seven
 niced crossing runs and, for its first minutes, two runs of the model bench's exploration,
 so its wall time is no clean measure. It exited 0 after 4022 s (67 minutes): 215 pytest

@@ -96,7 +96,7 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
   (figure t_wake_ns of the model bench).
 - A board may decouple rfcm with up to 80 pF beside a 3 pF pad and a 5 pF driver input
   behind 100 ohm: the wake then takes 42.9 to 53.1 ns (wake_rfcm, row wake_up_rfcm_load,
-  four corners, CI run of 1d7a0f3); 90 pF read 108.0 ns at tt in a `signoff sim` before
+  four corners, CI run of be4f30f); 90 pF read 108.0 ns at tt in a `signoff sim` before
   the IF loop, not rerun since.
 - The trim DAC settles 12.7 to 21.2 ns after en (trim bench, four corners and ten tt
   samples, CI run of 1d7a0f3).
@@ -222,7 +222,7 @@ iip3 and model_agreement are the model's (view model, parameters from the same c
 the seq rows are the sequencer's (logic: Icarus, and the stock flow at its slow and fast
 Liberty).
 
-The two generated tables below are those of the clean-clone CI run of commit e943706
+The two generated tables below are those of the clean-clone CI run of commit be4f30f
 (README, section 2).
 
 <!-- rows: begin -->
@@ -230,28 +230,30 @@ The two generated tables below are those of the clean-clone CI run of commit e94
 |---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | checks failed | 0 |  |  |  | schematic, core extracted |
 | function | <= 0 | checks failed | 0 | 0 | 0 | 0 | schematic, core extracted |
-| conversion_gain | >= 8 | dB | 9.506 | 9.89 | 9.063 | 9.767 | schematic, core extracted |
+| conversion_gain | >= 8 | dB | 9.512 | 9.903 | 9.062 | 9.77 | schematic, core extracted |
 | dc_linearity | <= 1 | % | 0.5365 | 0.3356 | 0.6391 | 0.445 | schematic, core extracted |
 | dc_linearity_mismatch | <= 1 | % | 0.8237 |  |  |  | schematic, core extracted |
-| switching_factor | -1 to 1 | dB | -0.3757 | -0.2856 | -0.3017 | -0.3298 | schematic, core extracted |
-| wake_up | <= 100 | ns | 42.72 | 42.46 | 46.65 | 39.38 | schematic, core extracted |
-| pd_current | <= 1 | uA | 0.05428 | 0.04516 | 0.04516 | 0.08352 | schematic, core extracted |
+| switching_factor | -1 to 1 | dB | -0.367 | -0.2769 | -0.3024 | -0.3294 | schematic, core extracted |
+| wake_up | <= 100 | ns | 42.75 | 42.48 | 46.74 | 39.4 | schematic, core extracted |
+| pd_current | <= 1 | uA | 0.05621 | 0.04779 | 0.04779 | 0.08465 | schematic, core extracted |
 | active_current | <= 17 | mA | 14.95 |  |  |  | schematic, core extracted |
-| vce_active | <= 1.5 | V | 1.387 | 1.391 | 1.391 | 1.421 | schematic, core extracted |
-| vce_powerdown | <= 1.5 | V | 1.222 | 1.233 | 1.233 | 1.218 | schematic, core extracted |
-| iip3 | >= 0 | dBm | 15.63 | 15.18 | 14.19 | 18.24 | model |
-| model_agreement | -1 to 1 | dB | 0.3465 | 0.2389 | 0.2294 | 0.3241 | model |
+| vce_active | <= 1.5 | V | 1.387 | 1.391 | 1.391 | 1.402 | schematic, core extracted |
+| vce_powerdown | <= 1.5 | V | 1.22 | 1.233 | 1.233 | 1.219 | schematic, core extracted |
+| iip3 | >= 0 | dBm | 15.58 | 15.15 | 14.26 | 18.21 | model |
+| model_agreement | -1 to 1 | dB | 0.3405 | 0.2263 | 0.2305 | 0.3206 | model |
 | nf_dsb (stretch) | <= 18 | dB | 27.07 | 26.91 | 27.99 | 25.83 | schematic, core extracted |
-| if_offset (stretch) | -20 to 20 | mV | -31.37 |  |  |  | schematic, core extracted |
+| if_offset (stretch) | -20 to 20 | mV | -31.32 |  |  |  | schematic, core extracted |
 | seq_bench | <= 0 | failures | 0 |  |  |  | logic |
 | seq_reset | <= 0 | outputs | 0 |  |  |  | logic |
 | seq_routed | <= 0 | violations | 0 |  |  |  | logic |
 | seq_setup | >= 0 | ns | 7.71 |  |  |  | logic |
 | seq_hold | >= 0 | ns | 0.1016 |  |  |  | logic |
-| wake_up_rfcm_load | <= 100 | ns | 46.78 | 48.18 | 53.07 | 42.87 | schematic, core extracted |
-| ifcm_phase_margin | >= 45 | deg | 76.25 | 77.78 | 74.34 | 78.71 | schematic, core extracted |
+| wake_up_rfcm_load | <= 100 | ns | 46.8 | 48.22 | 53.13 | 42.88 | schematic, core extracted |
+| ifcm_phase_margin | >= 45 | deg | 76.26 | 77.78 | 74.34 | 78.71 | schematic, core extracted |
 | ifcm_loop_gain | >= 20 | dB | 37 | 36.39 | 38.26 | 34.77 | schematic, core extracted |
-| vce_active_iref | <= 1.5 | V |  | 1.397 |  | 1.425 | schematic, core extracted |
+| vce_active_iref | <= 1.5 | V |  | 1.397 |  | 1.404 | schematic, core extracted |
+| vce_wake_40ns | <= 1.5 | V | 1.335 | 1.314 | 1.314 | 1.399 | schematic, core extracted |
+| vce_wake_150ns | <= 1.5 | V | 1.335 | 1.314 | 1.314 | 1.389 | schematic, core extracted |
 | dc_linearity_iref | <= 1 | % |  |  | 0.7756 |  | schematic, core extracted |
 | vce_trim_search | <= 1.5 | V | 1.18 | 1.234 | 1.234 | 1.117 | schematic, core extracted |
 | vce_trim_search_mismatch | <= 1.5 | V | 1.204 |  |  |  | schematic, core extracted |
@@ -268,10 +270,12 @@ The two generated tables below are those of the clean-clone CI run of commit e94
 | trim_output_monotonic | <= 0 | steps | 0 | 0 | 0 | 0 | schematic, core extracted |
 | wcomp_offset | <= 10 | mV | 0.08 | 0.082 | 0.084 | 0.074 | schematic, core extracted |
 | wcomp_offset_mismatch | <= 10 | mV | 3.471 |  |  |  | schematic, core extracted |
-| iip3_tt | >= 0 | dBm | 15.63 |  |  |  | model |
-| model_agreement_tt | -1 to 1 | dB | 0.3465 |  |  |  | model |
+| vce_wake_rfcm_1us | <= 1.5 | V | 1.349 | 1.313 | 1.313 | 1.412 | schematic, core extracted |
+| vce_wake_held | <= 1.5 | V | 1.423 | 1.475 | 1.475 | 1.39 | schematic, core extracted |
+| iip3_tt | >= 0 | dBm | 15.58 |  |  |  | model |
+| model_agreement_tt | -1 to 1 | dB | 0.3405 |  |  |  | model |
 
-Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit e943706 (its verdict: SIGNOFF PASS).
+Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit be4f30f (its verdict: SIGNOFF PASS).
 <!-- rows: end -->
 
 ### The model against the transistors
@@ -287,21 +291,21 @@ test-mode DC transfer; the transistor conversion gain is over one IF period (60-
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | test-mode DC gain G at the RF pins | V/V | 4.914 | 5.072 | 4.635 | 5.032 |
-| cubic coefficient C3, mixing, from the RF two-tone | 1/V^2 | -0.3607 | -0.4 | -0.5009 | -0.1988 |
+| cubic coefficient C3, mixing, from the RF two-tone | 1/V^2 | -0.3651 | -0.4032 | -0.4926 | -0.2002 |
 | cubic coefficient C3_DC, test mode, from the DC transfer | 1/V^2 | -0.1831 | -0.0668 | -0.2492 | -0.1301 |
-| IM3 of the RF two-tone behind C3 (tones 10 MHz apart) | dBc | -45.56 | -44.75 | -42.35 | -51.1 |
-| IF pole F_IF | MHz | 92.57 | 93.05 | 65.06 | 142.9 |
-| wake time T_WAKE | ns | 42.32 | 41.54 | 45.59 | 39.24 |
+| IM3 of the RF two-tone behind C3 (tones 10 MHz apart) | dBc | -45.42 | -44.67 | -42.49 | -51.04 |
+| IF pole F_IF | MHz | 92.56 | 93.05 | 65.06 | 142.9 |
+| wake time T_WAKE | ns | 42.35 | 41.63 | 45.62 | 39.26 |
 | offset ahead of the quad V_LO (mid code) | mV | -16.02 | -14.62 | -18.86 | -12.26 |
 | IF offset per trim code K_TRIM | mV | -34.13 | -31.87 | -39.21 | -26.97 |
-| conversion gain, transistors, -30 dBm, 60-160 ns | dB | 9.506 | 9.89 | 9.063 | 9.767 |
+| conversion gain, transistors, -30 dBm, 60-160 ns | dB | 9.512 | 9.903 | 9.062 | 9.77 |
 | conversion gain, model, same tone | dB | 9.853 | 10.13 | 9.293 | 10.09 |
-| model less transistors (row model_agreement) | dB | 0.3465 | 0.2389 | 0.2294 | 0.3241 |
-| IIP3, model, two tones 1 MHz apart (row iip3) | dBm | 15.63 | 15.18 | 14.19 | 18.24 |
+| model less transistors (row model_agreement) | dB | 0.3405 | 0.2263 | 0.2305 | 0.3206 |
+| IIP3, model, two tones 1 MHz apart (row iip3) | dBm | 15.58 | 15.15 | 14.26 | 18.21 |
 | IIP3 that the DC cubic alone would give | dBm | 18.62 | 23 | 17.28 | 20.11 |
 | IM3 against level between the two tone levels | dB/dB | 2.998 | 2.998 | 2.996 | 2.998 |
 
-Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit e943706 (its verdict: SIGNOFF PASS).
+Generated by doc/datasheet_table.py from the clean-clone CI run (.ci/run, signoff run signoff/zanda_mixer.toml) of commit be4f30f (its verdict: SIGNOFF PASS).
 <!-- model: end -->
 
 ### Curves

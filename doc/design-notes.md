@@ -780,9 +780,9 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     3.6 V, -40 and 85 C). At the reported conditions they read 1.416, 1.409, 1.431 and
     1.457 V before the fix (`signoff sim`, schematic with the core extracted): the order
     held by about 0.5 ns here, the tail pulling ca and cb down 0.5 ns after the limiter's
-    outputs pass 1 V (the quad at 1.03 V, ff_cold, -40 C, 40 ns). Anything that speeds
-    the ng line reverses it: 3 pF on the iref pin, whose charge lands on nref, gave
-    1.909 V on the quad (exploration, same view). An en driven from a kit buffer on vdd12,
+    outputs pass 1 V (the quad at 1.03 V, ff_cold, -40 C, 40 ns). A faster ng line
+    reverses it: with 3 pF on the iref pin, whose charge lands on nref, the quad read
+    1.909 V (exploration, same view). An en driven from a kit buffer on vdd12,
     or a start from power-up in place of the operating point, did not. Fix: the quad's
     collectors are tied to the tail, not to rfcm, through 10u switches that stay closed
     until the limiter's stage-2 top passes about 1 V (qhd = nand(enh, ltop) in zm_pdc,

@@ -82,10 +82,18 @@ in signoff/pending until their benches exist.
 | G4 | the screen's lower edge does not cover the part's own gain drift to its worst operating condition (0.30 dB at tt) | medium | not built yet | gain at each corner's process at 27 C, 3.3 V against its worst condition | none | pending (review-G4) |
 | G5 | the comparator misses its block bench at worst-case passives, fast devices, 3.0 V, -40 C | medium | not traced yet | blk_wcomp at every corner and crossing | `make crossings` of revision 7dfd2b3 | pending (crossings-wcomp) |
 | G6 | five crossing runs of the last record gave no figure | medium | `make crossings` run apart from CI; the three vce_trim runs that stopped were run again | doc/crossings.md | `make -j 6 crossings` of commit ea790c3 (dclin, vce_trim, gain, tmgain, wake) | partly met: those five benches have a figure at every crossing; function, the screen, trim and the block benches are not rerun since the loop (review-G6) |
-| G7 | CI took 64 minutes against 45 budgeted | medium | partly built: each fault aimed at a row of one run, the project's rows in the order of their runs' length (design note 103) | the CI wall time and per-bench times in the README | the clean-clone CI run of commit 1d7a0f3 (README section 2) | pending (review-G7): 5597 s (93 minutes; 7921 s in the run of e3f48ac; 7357 s in the run of e943706, whose runs each took about 1.4 times as long on a slower machine), spec stage 4126 s bound by CPU (32850 s of runs on 8 cores), faults 1446 s; each bench's summed run time in the README, not yet each corner's and each fault's |
+| G7 | CI took 64 minutes against 45 budgeted | medium | partly built: each fault aimed at a row of one run, the project's rows in the order of their runs' length (design note 103) | the CI wall time and per-bench times in the README | the clean-clone CI run of commit be4f30f (README section 2) | pending (review-G7): 3386 s (56 minutes), spec stage 2690 s (21380 s of runs on 8 cores), faults 674 s; 5597 and 7357 s in the runs of 1d7a0f3 and e943706, whose runs each took longer; each bench's summed run time in the README, not yet each corner's and each fault's |
 | G8 | the RF input's common-mode range is not stated; the test-mode gain moves -0.35/+0.44 dB with the driver 100 mV off rfcm at ss_cold | medium | not built yet | gain, dclin and vce with the driver's level at the range's ends | none | pending (review-G8) |
 
-## 5. The I/Q pair plan (Q1-Q5)
+## 5. The wake from a power-down of finite length (W1)
+
+The following row covers a fault found by a held-out run after the IF loop.
+
+| ID | failing case | severity | fix | shown by | last run | result |
+|---|---|---|---|---|---|---|
+| W1 | waking with rfcm up, the tail emptied the quad's emitters under collectors at rfcm: 1.979 V | high | collectors tied to the tail until the limiter is up | the four vce_wake rows | CI (be4f30f) | met, 1.475 V |
+
+## 6. The I/Q pair plan (Q1-Q5)
 
 The I/Q pair (architecture.md, section 4) is not built yet, so no bench shows these
 findings; each stands in signoff/pending under zanda_mixer_iq.
