@@ -308,13 +308,13 @@ The top subcircuit's pins are given in the following table.
 | above, below | 1.2 V verdicts; both read 1 until a latch resolves, so a dead comparator fails |
 
 Each control has a bench that shows it acting; the figures are those of the clean-clone
-CI run of commit 1d7a0f3 (schematic with the drawn core extracted), as given in the
+CI run of commit be4f30f (schematic with the drawn core extracted), as given in the
 following table. sel belongs to the I/Q pair, which is not built yet (signoff/pending).
 
 | control | bench: what it shows | figure |
 |---|---|---|
-| en | wake: the IF common mode settles after en rises; ipd: with en low the part draws leakage only, in three control states (tm and the trims high) | wake 39.4-46.6 ns; pd_current 0.084 uA at most, 14.95 mA active (iact) |
-| tm | tmgain: the test-mode DC gain against the RF gain; function: zm_seq raises tm for each sequence and the verdicts follow | switching factor -0.376 to -0.286 dB; function 0 errors |
+| en | wake: the IF common mode settles after en rises; ipd: with en low the part draws leakage only, in three control states (tm and the trims high) | wake 39.4-46.7 ns; pd_current 0.085 uA at most, 14.95 mA active (iact); on waking after a finite power-down, VCE 1.475 V at most (the four vce_wake rows) |
+| tm | tmgain: the test-mode DC gain against the RF gain; function: zm_seq raises tm for each sequence and the verdicts follow | switching factor -0.367 to -0.277 dB; function 0 errors |
 | pol | dclin: the DC transfer at pol 1 and pol 0 has opposite slopes | gain 4.892 and -4.892 at tt; 5.029 and -5.030 in sample 4 |
 | strobe | function: the verdicts change only at strobe (planted strobe_shifter_stuck fails function_tt); blk_wcomp (`make blocks`): decision after the edge | 0 errors at every corner; fault caught |
 | trim5..trim0 | trim: all 64 codes walked, each bit's step against its weight, the IF output's direction; planted trim_reference_open fails trim_reach | reach 44.7-83.0 mV; bit error 0.089 LSB (0.242 LSB under mismatch); no reversal |

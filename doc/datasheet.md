@@ -98,8 +98,8 @@ The sequencer's pins (rtl/zm_seq.sv, on vdd12) are given in the following table.
   behind 100 ohm: the wake then takes 42.9 to 53.1 ns (wake_rfcm, row wake_up_rfcm_load,
   four corners, CI run of be4f30f); 90 pF read 108.0 ns at tt in a `signoff sim` before
   the IF loop, not rerun since.
-- The trim DAC settles 12.7 to 21.2 ns after en (trim bench, four corners and ten tt
-  samples, CI run of 1d7a0f3).
+- The trim DAC settles 12.8 to 21.4 ns after en (trim bench, four corners and ten tt
+  samples, CI run of be4f30f).
 
 ## 5. Trim procedure
 
@@ -108,7 +108,7 @@ the LO pins open, hold = 1, and hold_pol as each step needs; from the next clock
 zm_seq holds tm = 1 and pol = hold_pol with strobe low. The tester keeps the trim pins,
 the RF source around rfcm and a voltmeter on ifp - ifn, and reads each level 200 ns after
 setting it (the IF output settles with a time constant near 11 ns, an estimate made
-before the IF loop; the IF pole of the model bench is 65-143 MHz, CI run of 1d7a0f3). The search runs in
+before the IF loop; the IF pole of the model bench is 65-143 MHz, CI run of be4f30f). The search runs in
 two phases, given in the following table.
 
 | phase | trials | RF (pins) | hold_pol | reading | keeps |
@@ -127,7 +127,7 @@ zm_seq co-simulated in hold mode and finds the same code as the DC search on the
 part (31) and in four mismatch samples (30, 25, 34, 28; tt, schematic with the core
 extracted; a record of commit 76ee362, before the IF loop, not rerun since). Range +-31.5 mV
 at the lower-pair bases (1 mV a code); one code moves the IF offset by k_trim_mv of the
-model bench (-34.1 mV at tt, CI run of 1d7a0f3).
+model bench (-34.1 mV at tt, CI run of be4f30f).
 
 ## 6. Test-mode procedure and the sequencer's timing
 
@@ -136,11 +136,11 @@ change of s (ifp - ifn) from zero RF, with s = +1 at pol = 1 and -1 at pol = 0. 
 edge is a part with exactly the specification's 8 dB of conversion gain,
 10^((8 + 3.92 + 0.6)/20); the upper edge lay about 9 % above the highest DC gain over
 corners and crossings when it was set, before the IF loop (the highest at the corners in
-the CI run of 1d7a0f3 is 5.07 V/V, ss_cold, model bench). The guards move each edge inwards, as given in the following table.
+the CI run of be4f30f is 5.07 V/V, ss_cold, model bench). The guards move each edge inwards, as given in the following table.
 
 | guard | size | covers |
 |---|---|---|
-| switching factor | 0.6 dB in the lower edge | -0.38 to -0.29 dB over the corners (row switching_factor, CI run of 1d7a0f3), -0.17 to -0.50 dB at the six crossings (`make crossings` of ea790c3), and the tone run's own spread |
+| switching factor | 0.6 dB in the lower edge | -0.37 to -0.28 dB over the corners (row switching_factor, CI run of be4f30f), -0.17 to -0.50 dB at the six crossings (`make crossings` of ea790c3), and the tone run's own spread |
 | RF level | 0.5 % of the level | the tester's source and the pin divider |
 | comparator | 10 mV at the IF pins | rows wcomp_offset and wcomp_offset_mismatch |
 | reading | 1 mV | the tester's zero-RF readings and threshold sources |
@@ -148,7 +148,7 @@ the CI run of 1d7a0f3 is 5.07 V/V, ss_cold, model bench). The guards move each e
 Each window lies around the part's own zero-RF reading at its polarity (s v0_pol, taken at
 the end of the trim), so the part's test-mode offset after the trim (-28 to +42 mV at tt
 over ten samples, the two polarities up to 41 mV apart, in a `signoff sim` of screen
-before the IF loop) drops out of the screen. In the CI run of 1d7a0f3 the screen's worst
+before the IF loop) drops out of the screen. In the CI run of be4f30f the screen's worst
 margin was 41.3 mV in ten samples at tt, 53.2 mV on the nominal part. The
 thresholds are set 0.31 % high, since the comparator's summing chains load the tester's
 50 ohm sources. The levels are given in the following table.
@@ -163,7 +163,7 @@ thresholds are set 0.31 % high, since the comparator's summing chains load the t
 The full-scale level is 150 mV rather than the DC transfer's 200 mV: at 200 mV a trimmed
 part's IF follower reached 1.4998 V (vce_trim, tt, 3.6 V, 85 C, 10 samples, before the IF
 loop; design note 81), at the edge of the 1.5 V that an npn13G2 may hold. At +-150 mV the
-screen's states read 1.272 V at most (row vce_screen_mismatch, CI run of 1d7a0f3).
+screen's states read 1.272 V at most (row vce_screen_mismatch, CI run of be4f30f).
 
 For each level the tester sets the RF level and the pol-0 thresholds, then pulses start;
 2 ns after the edge at which pol flips it sets the pol-1 thresholds. The sequencer does
@@ -357,8 +357,8 @@ sequencer routed by the stock flow (`make flow`, doc/seq-flow.md):
   leakage and image rejection, aging.
 - The IIP3 row is the model's, its mixing cubic taken at each corner from a transistor
   two-tone 10 MHz apart in the model bench; the DC transfer's cubic, about half of it at
-  tt (-0.18 against -0.36 per V^2, CI run of 1d7a0f3), serves test mode only. `make twotone` (tt, tones 1 MHz apart, three levels 6 dB
+  tt (-0.18 against -0.37 per V^2, CI run of be4f30f), serves test mode only. `make twotone` (tt, tones 1 MHz apart, three levels 6 dB
   apart, doc/twotone.md) gives 15.96 dBm at -6.2 dBm with IM3 slopes of 2.90 and 3.11
-  dB/dB (a record made before the IF loop, not rerun since); the model bench gives 15.63
-  dBm at tt (CI run of 1d7a0f3, schematic with the core extracted). The transistor
+  dB/dB (a record made before the IF loop, not rerun since); the model bench gives 15.58
+  dBm at tt (CI run of be4f30f, schematic with the core extracted). The transistor
   two-tone was run at tt only.

@@ -810,3 +810,15 @@ The three entries left open in the previous revision (29-31) are closed by 50, 5
     its first wake (trouble named at the rfcm clamp XQcl, the trap of notes 53 and 100);
     15 ps steps ran through it (1.277 V), and so did self-heating off in XQcl alone,
     which is not kept: the bench's step touches no other run.
+107. **Bench slips met while building the wake rows.** The first vce_wake_held deck gave
+    en a dc value of 0 for its power-down operating point and a pwl from 0, but ngspice
+    45 takes a source's dc value for a transient's operating point where one is given
+    ("dc value used for op instead of transient time=0 value"), so that run woke from
+    the active state (1.436 V at ff_cold, not the case asked); the deck now starts from
+    the active point and opens the power-down inside the transient. The `powered`
+    parameter that trim_mid.inc and idle_th.inc now read was undefined in
+    benches/ifcm_loop.sp, which includes them without pins.inc (a fatal parse error);
+    the deck sets it. Bringing the limiter's top2 out as a port renamed its node, which
+    benches/bias.sp (xdut.ltop) and benches/blk_lolim.sp (top2) read by name; both were
+    changed and rerun at tt (`signoff sim`: DC loop gain 37.0 dB, top2 at vcc - 1.49 V
+    and vcc - 1.43 V).
