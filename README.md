@@ -94,7 +94,10 @@ to 21380 s; the three new benches take 2735 s of them (vce_wake 2272 s in 8 runs
 vce_wake_held 235 s and vce_wake_rfcm 228 s). The same runs took less time than in the
 CI runs of 1d7a0f3 and e943706 (the offset bench's 20 runs 2746 s, against 4749 and
 6749 s) on the same kind of machine, so the wall time of one run is no exact measure;
-56 minutes is over the 45 budgeted (review G7).
+56 minutes is over the 45 budgeted (review G7). A second clean-clone run, of commit
+b576ee3 (the same circuits and benches, documents updated), also exited 0 with SIGNOFF
+PASS for both configurations, after 3778 s (spec 44 of 44 items in 3013 s, faults 8 of 8
+caught in 738 s).
 
 ### The previous revision: the IF common-mode loop
 
